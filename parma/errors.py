@@ -4,3 +4,7 @@ class ParmaError(Exception):
 
 class DesignError(ParmaError):
     pass
+
+
+class SimError(ParmaError):
+    pass

@@ -25,6 +25,8 @@ def write_atomic(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        # mkstemp makes the file private; a view is read by the other tools
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed twice. In the first review, three reviewers
+worked concrete cases through the plan, some with short ngspice probes, and their findings are R1 to
+R10. The second review was a reading of the plan alone, with nothing simulated, and its four cases
+are S1 to S4. The table gives, for each finding, the failing case, its severity, the fix and the
+test or run that covers it. Where the part that a finding concerns is not built yet, the last column
+names that part and the test that it must bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 32 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit scales the threshold mismatch of every NMOS instance by a factor F(w, L), so a pure
+       A/sqrt(W·L) law reads narrow fingers far too well matched (12.3 mV predicted against 30.7 mV
+       in a probe of a 1/0.15 µm pair). An optimiser on that law would accept a failing input pair.
+     - high
+     - The paper's law is fitted and reported with its residuals, and the equations and the
+       optimiser use A_VT·F(w, L)/sqrt(W·L) for the NMOS device. Sizes are fitted at the drawn
+       finger widths, and every finger is its own instance in the schematic.
+     - Comes with the mismatch fit and model (``parma fit``, ``parma.mismatch``). Its test compares
+       the model with a 500-sample Monte Carlo of a 0.42/0.15 µm pair and of a two-finger ABBA pair
+       at 1.1/0.35 µm, within 10%. One instance for each finger, with no ``m=``, is held by
+       ``tests/test_netlist.py``.
+   * - R2
+     - The kickback bench let the word line fall as EN rose, so the cell's own read widened the
+       split from 50 mV to 91 mV with no sense amplifier present. The bench would print about 41 mV
+       against a 10 mV row, and a signed figure could hide real kickback.
+     - high
+     - The word line is off and the bitlines are settled 100 ps before EN rises. The figure is the
+       largest magnitude of the difference between a copy with EN pulsed and a copy with EN held
+       low, for both data values.
+     - Comes with the kickback bench and the 16-row column. With EN held low in both copies the
+       bench must print under 0.5 mV at ss_1v62 and ff_1v98, and an input pair twice as wide must
+       give roughly twice the figure, against a hand estimate.
+   * - R3
+     - An input pair cut to a quarter has a sigma of about 26 mV, so a narrow offset ramp misses the
+       trip point in some of the 40 samples. signoff voids those runs, which is no catch. A finger
+       cut below 0.42 µm leaves the kit's model bins, and every run errors.
+     - high
+     - The offset ramp runs coarsely from −160 mV and then finely around the coarse trip point, so
+       every sample prints a finite offset. The fault patch cuts the finger count or the finger
+       width, whichever stays at or above 0.42 µm. Otherwise the fault is a listed miss.
+     - Comes with the offset bench and the quarter-width fault. On a copy, the fault must fail
+       ``spec:offset_sigma`` with 40 printed offsets, no voided run and no model error in any log.
+   * - R4
+     - The StrongArm latch was planned without a layout, and signoff holds every row to the
+       extracted netlist, so its rows would stay pending for good.
+     - high
+     - The StrongArm latch is laid out by the same generator after its schematic and Monte Carlo
+       proof, and its own limits file names ``strongarm.area_um2``.
+     - Comes with the StrongArm layout, as ``signoff run signoff/strongarm.toml``.
+   * - R5
+     - The equation study changed the current factor through W·(1 ± 0.04), which takes a 0.42 µm
+       device to 0.403 µm, outside every model bin. ngspice stops, and the beta-swap fault can catch
+       nothing.
+     - high
+     - The current factor is changed by a current-controlled current source across each device that
+       adds ±4% of its own channel current. W, the model bin and the capacitances stay as drawn.
+     - Comes with the equation study (``parma agreement``). A case in ``tests/cases/`` with every
+       device at 0.42/0.15 µm must finish with no ngspice error and print every pair.
+   * - R6
+     - When the input pair and the latch NMOS pair have the same W/L, the 8% perturbation is the
+       same on both, and exchanging them in the offset code changes no prediction. The present hand
+       sizing is such a case.
+     - medium
+     - The study also runs a fixed reference sizing whose input pair has at least four times the
+       current factor of the latch pair, with equation (17) checked by hand at one point.
+     - Comes with the equation study. The beta-swap patch on a copy must make ``parma agreement``
+       exit non-zero.
+   * - R7
+     - An ideal source on EN takes back on the falling edge the charge it gave on the rising edge,
+       so the energy bench lost the EN load. A 2 µm tail and the precharge gates put about 5 fF on
+       EN, some 20 fJ a decision at tt_1v98.
+     - medium
+     - EN is driven by two inverters on their own supply, and the charge of that supply is counted
+       with that of VDD.
+     - ``tests/test_energy.py``: a tail 2 µm wider raises the energy by about the hand figure of the
+       added gate capacitance times VDD².
+   * - R8
+     - With a separate cell for every device, an all-minimum sizing takes about 57 µm² before
+       routing and a realistic input pair about 79 µm², against a 60 µm² row.
+     - high
+     - Each pair is one strip of shared diffusion with dummies, and each input finger is stacked in
+       series with its latch NMOS finger on the same diffusion.
+     - ``tests/test_layout.py``: the placer's box for the all-minimum sizing is at most 45 µm²
+       before routing, and the box computed without drawing equals the drawn box. The area row is
+       judged on every sign-off run. The bound of about 50 µm² for a sizing confirmed in 500 samples
+       comes with the optimiser.
+   * - R9
+     - Sign-off starts one ngspice process for each corner and sample. With a continuous offset ramp
+       at 24 s of a core a run, the offset runs alone would need about 145 minutes on two cores
+       against 60.
+     - high
+     - The offset bench is a stepped ramp that stops at the trip point (at most 5 s of a core a
+       run). The offset is held by a typical and an extremes row, and the quarter-width fault
+       re-runs the typical row only. The CI budget is counted in processes.
+     - The stage times that ``.ci/run`` prints on every run. The cost of each offset run, at most 5
+       s of a core, is checked when the offset bench comes.
+   * - R10
+     - A sigma from 40 samples has a relative standard error of about 11%, so a sizing of 13 mV true
+       sigma reads 12 mV or less about one time in four. An optimiser on the sign-off seeds would
+       settle wherever those samples happen to pass.
+     - medium
+     - The optimiser aims at 9.8 mV (two standard errors inside the row), draws its trials from
+       seeds that sign-off never uses, and the chosen sizing is confirmed with 500 samples.
+     - Comes with the optimiser. On the committed sizing, the upper 95% confidence bound of sigma
+       from ``make mc`` must be at most 12 mV, and the 40-sample rows must pass at every corner.
+   * - S1
+     - The offset ramp stepped its input with ``alterparam``, which takes effect in ngspice only
+       after ``reset``, and in the project's own Monte Carlo a ``reset`` draws a new mismatch
+       sample. Each step would then see other thresholds, and the measured sigma would be too low.
+     - high
+     - The offset bench steps the input with ``alter`` on the source values and never calls
+       ``reset`` within a sample.
+     - Comes with the offset bench. Its test applies one input early in the ramp and again late in
+       it, and requires the same threshold for every device both times.
+   * - S2
+     - On a continuous dummy, A, B, B, A, dummy strip, qa takes the two end drains and qb one shared
+       drain. The unequal load gives a fixed offset that the sigma rows do not see, and mirrored
+       routing cannot map A onto B on such a strip.
+     - high
+     - The diffusion is broken between the half-strips, so both latch outputs have the same drain
+       area. Where mirroring cannot serve, the router routes partner nets to equal length.
+     - The ``balance`` bench measures the trip point with mismatch off at every corner on the
+       extracted netlist, and its figure is held as a goal in the project's own sign-off
+       configuration. ``tests/test_balance.py`` checks that a 10 mV shift on one input gate moves
+       that trip point by 10 mV. The optimiser, when it comes, will hold ``offset_3sigma`` as a
+       binding constraint.
+   * - S3
+     - A pattern schedule that never reads a row again after both ports have read it together would
+       pass even if a same-row read destroyed the stored bit.
+     - high
+     - The pattern bench writes in four cycles, each port writing four different rows, reads all
+       eight rows with both ports together, and then reads every row again in four cycles with the
+       ports on different rows. It compares 192 bits.
+     - Comes with the pattern bench and the 8×8 array, which must print ``bits_read`` of 192 and no
+       errors.
+   * - S4
+     - The port table promised a held, complementary output, but the latch nodes are precharged to
+       VDD and the buffers invert them, so both OUT and OUTB are low while EN is low.
+     - medium
+     - The port table of the sense amplifier page states that the outputs are valid from the
+       specified delay after EN rises until EN falls, and that both are low while EN is low. The
+       Verilog view must model the same.
+     - ``tests/test_outputs_precharged.py``.

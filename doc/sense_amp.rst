@@ -1,0 +1,312 @@
+Sense amplifier
+===============
+
+The cell ``sense_amp`` is the read sense amplifier of one port of the dual-port SRAM. It is the
+current-controlled latch of "Low-Voltage Low-Power Comparator Design Techniques" (section II),
+built from the kit's ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` devices, with an
+inverter on each latch node in place of the paper's buffer stage.
+
+Circuit
+-------
+
+The bitlines drive the gates of an NMOS input pair. Each input device feeds the source of one
+device of a cross-coupled NMOS pair, whose drains are the latch nodes ``qa`` and ``qb``. A
+cross-coupled PMOS pair and two precharge PMOS devices pull the latch nodes to VDD, and an NMOS tail
+switch connects the common source of the input pair to VSS. ``qa`` drives ``OUT`` and ``qb`` drives
+``OUTB`` through the inverters.
+
+While EN is low, the tail is off and both latch nodes are precharged to VDD. When EN rises, the
+tail conducts, the input pair steers the current according to BL and BLB, and the latch
+regenerates. The latch node on the side of the higher bitline falls, and its inverter drives its
+output high.
+
+The reference names are those of figure 1 of the paper. Each finger is written in the schematic as
+its own instance, exactly as extraction finds it, because the kit draws an independent threshold
+for every instance. Finger k of an input device is in series with finger k of its latch NMOS
+device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Reference
+     - Role
+     - Type
+     - w (µm)
+     - L (µm)
+     - nf
+   * - ``precharge_a``, ``precharge_b``
+     - ML1, ML2
+     - precharge of ``qa`` and ``qb``, gates on EN
+     - PMOS
+     - 0.42
+     - 0.15
+     - 1
+   * - ``input_a``, ``input_b``
+     - ML3, ML4
+     - input pair, gates on BL and BLB
+     - NMOS
+     - 1.7
+     - 0.3
+     - 2
+   * - ``latch_pa``, ``latch_pb``
+     - ML5, ML6
+     - cross-coupled PMOS pair
+     - PMOS
+     - 0.84
+     - 0.15
+     - 2
+   * - ``latch_na``, ``latch_nb``
+     - ML7, ML8
+     - cross-coupled NMOS pair
+     - NMOS
+     - 1.7
+     - 0.3
+     - 2
+   * - ``tail``
+     - ML9
+     - tail switch, gate on EN
+     - NMOS
+     - 1.0
+     - 0.15
+     - 2
+   * - ``buffer_na``, ``buffer_nb``
+     - MD1 to MD8
+     - output inverters, NMOS side
+     - NMOS
+     - 0.84
+     - 0.15
+     - 1
+   * - ``buffer_pa``, ``buffer_pb``
+     - MD1 to MD8
+     - output inverters, PMOS side
+     - PMOS
+     - 0.84
+     - 0.15
+     - 2
+
+The sizing is ``designs/sense_amp.toml``. It was chosen by hand and will be replaced by the
+optimiser. The input pair and the latch NMOS pair are both two fingers of 1.7/0.3 µm, which the
+kit's NMOS matching constant with its factor F(w, L) (1.48 at this finger) puts at about 7 mV of
+pair threshold sigma each. Both NMOS pairs need the same care, because the bitlines are
+precharged to VDD and the read common mode sits at the upper edge of the window of equation (18)
+(section IV.2). There the input pair starts in the triode region, and a threshold shift on one
+latch NMOS device moves the trip point slightly more than the same shift on one input device. The
+PMOS latch pair has little effect on the offset, as section IV.1 of the paper argues. The tail
+and the buffers were chosen in schematic runs of the delay bench at ss_1v62 and of the energy
+bench at tt_1v98.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``BL``, ``BLB``
+     - input
+     - Bitline pair of one port.
+   * - ``EN``
+     - input
+     - Sense enable. High evaluates and low precharges.
+   * - ``OUT``
+     - output
+     - High when BL is above BLB at the rising edge of EN. Valid from the specified delay after EN
+       rises until EN falls. Low while EN is low.
+   * - ``OUTB``
+     - output
+     - High when BLB is above BL at the rising edge of EN. Valid in the same window as OUT. Low
+       while EN is low.
+   * - ``VDD``
+     - supply
+     - 1.62 V to 1.98 V.
+   * - ``VSS``
+     - supply
+     - Ground.
+
+Note that OUT and OUTB are not held. While EN is low, the latch nodes are precharged to VDD and
+the inverters drive both outputs low, so the outputs must be sampled before EN falls.
+
+Layout
+------
+
+``make layout`` draws the cell. Magic's device generators draw the devices as GDS cells, a
+klayout.db placer places them in four rows, and the project's own router connects them on li1,
+met1 and met2. The pins are labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Order
+   * - input pair stacked on the latch NMOS pair
+     - dummy, A, B, B, A, dummy, each input finger in series with its latch finger
+   * - tail and NMOS buffers
+     - tail fingers, buffer devices
+   * - latch PMOS pair
+     - dummy, A, B, B, A, dummy
+   * - precharge and PMOS buffers
+     - precharge devices, buffer devices
+
+Each pair is drawn as a strip of shared diffusion, and each input finger is stacked on the diffusion
+of the latch finger in series with it. Each strip is broken in the middle, between its half-strips
+(dummy, A, B and B, A, dummy). On a continuous strip, ``qa`` would take both end drains and ``qb``
+one shared drain, and the unequal load would give a fixed offset. With the break, both latch nodes
+have the same drain area. The router routes each net of a matched pair as the mirror image of its
+partner, and where mirroring cannot serve, it routes the two nets to equal length. A P+ guard ring
+tied to VSS surrounds the NMOS rows, and an N+ guard ring tied to VDD surrounds the PMOS rows inside
+the n-well. Every terminal of a dummy is tied to its own rail.
+
+Testbenches
+-----------
+
+Every bench is run by ``signoff`` on the extracted netlist, at the corners of its rows. Each
+output drives 10 fF. EN comes from two inverters on their own supply, as from the array's timing
+chain, and their charge is counted in the energy, because an ideal source on EN would give back on
+the falling edge the charge it drew on the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - ``delay``
+     - BL at VDD and BLB at VDD − 50 mV for the first EN pulse, then the reverse for the second.
+       The bitlines change while EN is low. The delay is taken from EN at VDD/2 to the rising
+       output at VDD/2.
+     - ``delay_pos_ps``, ``delay_neg_ps``
+   * - ``energy``
+     - EN at 100 MHz, with a split of 50 mV that changes sign in every cycle while EN is low. The
+       charge drawn from VDD and from the supply of the EN inverters over eight whole cycles,
+       after a first cycle that settles the latch, is multiplied by VDD and divided by eight.
+     - ``energy_fj``
+   * - ``balance``
+     - BLB at VDD − 25 mV and BL above it by a split, with mismatch off. The split is found by
+       bisection between −40 mV and +40 mV to 0.1 mV, with EN low for 5 ns of every cycle. Each
+       step runs two EN cycles, the first at the split of the step before, and sets the sources
+       with ``alter``. The figure is the split above which OUT goes high.
+     - ``balance_mv``
+
+The ``balance`` figure shows a systematic offset, such as one from unequal loads on the latch
+nodes, which the sigma rows cannot see. It is held as a goal in the project's own configuration. A
+trip point outside ±40 mV prints no figure, and the run fails. The offset, kickback and pattern
+benches come with later parts of the project.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+   * - ``tt_1v62``
+     - tt
+     - 1.62 V
+     - 27 °C
+   * - ``tt_1v98``
+     - tt
+     - 1.98 V
+     - 27 °C
+   * - ``ss_1v62``
+     - ss
+     - 1.62 V
+     - 27 °C
+   * - ``ss_1v98``
+     - ss
+     - 1.98 V
+     - 27 °C
+   * - ``ff_1v62``
+     - ff
+     - 1.62 V
+     - 27 °C
+   * - ``ff_1v98``
+     - ff
+     - 1.98 V
+     - 27 °C
+
+The energy row is held at the typical corners only, as the specification sets it.
+
+Results
+-------
+
+The figures are from ``signoff run signoff/sense_amp.toml`` on the extracted netlist.
+
+PLACEHOLDER (to be replaced before commit): figures to be filled from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Limit
+     - Figure
+   * - ``delay_pos``
+     - tt_1v62
+     - at most 400 ps
+     -
+   * - ``delay_pos``
+     - tt_1v98
+     - at most 400 ps
+     -
+   * - ``delay_pos``
+     - ss_1v62
+     - at most 400 ps
+     -
+   * - ``delay_pos``
+     - ss_1v98
+     - at most 400 ps
+     -
+   * - ``delay_pos``
+     - ff_1v62
+     - at most 400 ps
+     -
+   * - ``delay_pos``
+     - ff_1v98
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - tt_1v62
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - tt_1v98
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - ss_1v62
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - ss_1v98
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - ff_1v62
+     - at most 400 ps
+     -
+   * - ``delay_neg``
+     - ff_1v98
+     - at most 400 ps
+     -
+   * - ``energy``
+     - tt_1v62
+     - at most 250 fJ
+     -
+   * - ``energy``
+     - tt_1v98
+     - at most 250 fJ
+     -
+   * - ``area``
+     - layout
+     - at most 60 µm²
+     -
+   * - ``balance``
+     - every corner
+     - goal
+     -

@@ -1,0 +1,68 @@
+# every device at the least size, but one width is not a number
+cell = "sense_amp"
+origin = "test"
+
+[device.input_a]
+w = "wide"
+l = 0.15
+nf = 1
+
+[device.input_b]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.latch_na]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.latch_nb]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.latch_pa]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.latch_pb]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.precharge_a]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.precharge_b]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.tail]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.buffer_na]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.buffer_pa]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.buffer_nb]
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.buffer_pb]
+w = 0.42
+l = 0.15
+nf = 1

@@ -1,0 +1,44 @@
+import re
+
+import pytest
+
+from parma import sim
+
+BENCH = sim.ROOT / "benches" / "balance.sp"
+CELL = sim.ROOT / "cells" / "sense_amp.spice"
+CORNER = "tt_1v62"
+
+
+def with_gate_offset(cells, volts):
+    """Puts a source in series with the BL gate of every input_a finger, so that the gate sits `volts` below BL."""
+    shifted, count = re.subn(r"^(Xinput_a_\d+ \S+ )BL ", r"\1bl_gate ", cells, flags=re.MULTILINE)
+    assert count > 0, "no input_a finger has its gate on BL"
+    return shifted.replace(".ends sense_amp", f"Voffset BL bl_gate {volts}\n.ends sense_amp")
+
+
+def with_load(cells, node, farads):
+    return cells.replace(".ends sense_amp", f"Cextra {node} VSS {farads}\n.ends sense_amp")
+
+
+def balance(cells, folder):
+    result = sim.run(BENCH.read_text(), cells, CORNER, expect=("balance_mv",), name="balance", folder=folder)
+    return result["balance_mv"]
+
+
+@pytest.mark.ngspice
+def test_gate_offset_moves_trip_point(tmp_path):
+    cells = CELL.read_text()
+    nominal = balance(cells, tmp_path / "nominal")
+    shifted = balance(with_gate_offset(cells, 0.010), tmp_path / "shifted")
+
+    assert abs(nominal) < 0.5
+    # the BL gate sees 10 mV less, so BL must be 10 mV higher for OUT
+    assert shifted - nominal == pytest.approx(10.0, abs=0.5)
+
+
+@pytest.mark.ngspice
+def test_no_flip_prints_nothing(tmp_path):
+    # 2 fF on qa alone puts the trip point near +200 mV, outside the bracket
+    cells = with_load(CELL.read_text(), "qa", "2f")
+    result = sim.run(BENCH.read_text(), cells, CORNER, name="balance", folder=tmp_path / "unbalanced")
+    assert "balance_mv" not in result

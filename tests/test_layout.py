@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from parma import cli, design
+from parma.layout import build, magic
+from parma.layout.geometry import DeviceCell
+
+ROOT = Path(__file__).resolve().parent.parent
+ALL_MINIMUM = ROOT / "tests" / "cases" / "all_minimum.toml"
+SIZING = ROOT / "designs" / "sense_amp.toml"
+
+
+
+def area_um2(box):
+    return box.width * box.height / 1e6
+
+
+def test_all_minimum_box_before_routing():
+    before, after = build.boxes(design.load(ALL_MINIMUM))
+    assert area_um2(before) <= 45.0
+    assert area_um2(after) >= area_um2(before)
+
+
+@pytest.mark.parametrize("path", [ALL_MINIMUM, SIZING])
+def test_model_box_equals_drawn_box(path, tmp_path):
+    out = tmp_path / "sense_amp.gds"
+    assert cli.main(["layout", "--design", str(path), "--out", str(out), "--workdir", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    drawn = layout.cell("sense_amp").bbox()
+    _, model = build.boxes(design.load(path))
+    assert (drawn.left, drawn.bottom, drawn.right, drawn.top) == (model.x0, model.y0, model.x1, model.y1)
+
+
+def test_geometry_model_matches_magic_cells(tmp_path):
+    cells = [DeviceCell("nfet", 1000, 500, True, False), DeviceCell("pfet", 840, 150, False, True),
+             DeviceCell("nfet", 420, 150, True, True, 360), DeviceCell("pfet", 1500, 1200, True, False)]
+    layout = db.Layout()
+    layout.read(str(magic.draw(cells, tmp_path)))
+    diffusion = layout.layer(65, 20)
+    for cell in cells:
+        drawn = layout.cell(cell.name)
+        box = drawn.bbox()
+        model = cell.bbox()
+        assert (box.left, box.bottom, box.right, box.top) == (model.x0, model.y0, model.x1, model.y1), cell.name
+        assert drawn.bbox_per_layer(diffusion).center().y == cell.gate_y, cell.name
+
+
+@pytest.mark.parametrize("text", [None, "cell = \"sense_amp\"\n[device.input_a\nw = 1\n"])
+def test_bad_design_writes_nothing(text, tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    if text is not None:
+        path.write_text(text)
+    out = tmp_path / "gds" / "sense_amp.gds"
+    status = cli.main(["layout", "--design", str(path), "--out", str(out), "--workdir", str(tmp_path / "work")])
+    message = capsys.readouterr().err.strip()
+    assert status != 0
+    assert message.startswith("parma: error:") and "\n" not in message
+    assert not out.exists()
+
+
+def test_missing_magic_writes_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = tmp_path / "sense_amp.gds"
+    status = cli.main(["layout", "--design", str(ALL_MINIMUM), "--out", str(out), "--workdir", str(tmp_path)])
+    assert status != 0
+    assert "magic" in capsys.readouterr().err
+    assert not out.exists()
