@@ -6,11 +6,11 @@ import pytest
 from parma import cli, design
 from parma.layout import build, magic
 from parma.layout.geometry import DeviceCell
+from parma.layout.route import PAIRS, trunk_ys
 
 ROOT = Path(__file__).resolve().parent.parent
 ALL_MINIMUM = ROOT / "tests" / "cases" / "all_minimum.toml"
 SIZING = ROOT / "designs" / "sense_amp.toml"
-
 
 
 def area_um2(box):
@@ -68,3 +68,26 @@ def test_missing_magic_writes_nothing(tmp_path, capsys, monkeypatch):
     assert status != 0
     assert "magic" in capsys.readouterr().err
     assert not out.exists()
+
+
+def wiring(plan, net):
+    """Met1 length, met2 length, mcon count and via count of one net's routing, in nm."""
+    inner = plan.after.rings["nmos"].inner.x1
+    segments = [s for s in plan.routing.segments if s.net == net]
+    trunks = [t for t in plan.routing.trunks if t.net == net]
+    met1 = sum(s.extent(inner)[1] - s.extent(inner)[0] for s in segments)
+    met2 = 0
+    for trunk in trunks:
+        low, high = trunk_ys(trunk, plan.rows, plan.after)
+        met2 += (plan.after.box.y1 if trunk.to_top else high) - low
+    kinds = [kind for s in segments for _, kind in set(s.items)]
+    return met1, met2, kinds.count("mcon"), kinds.count("via")
+
+
+@pytest.mark.parametrize("path", [ALL_MINIMUM, SIZING])
+def test_cell_is_its_own_mirror_image(path):
+    plan = build.plan(design.load(path))
+    placed = sorted((cell.name, x, y) for cell, x, y in plan.instances)
+    assert placed == sorted((cell.name, -x, y) for cell, x, y in plan.instances)
+    for a, b in PAIRS:
+        assert wiring(plan, a) == wiring(plan, b), (a, b)

@@ -7,8 +7,8 @@ from parma import design as design_module
 from parma.netlist import PORTS
 from parma.layout import magic
 from parma.layout.geometry import CONTACT, IMPLANT, Box, LayoutError, union
-from parma.layout.place import RING_WIDTH, TRACK_WIDTH, build_rows, stack
-from parma.layout.route import RAILS, TRUNK_END, TRUNK_WIDTH, route
+from parma.layout.place import NPC_SPACE, RING_WIDTH, TRACK_WIDTH, build_rows, stack
+from parma.layout.route import RAILS, TRUNK_END, TRUNK_WIDTH, pair_trunks, route, trunk_ys
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -135,7 +135,11 @@ class Drawer:
         self.add("nwell", p.well)
 
     def pmos_implant(self):
-        """psdm over each PMOS row's diffusion only, so that no gate contact lies in it."""
+        """psdm over the PMOS rows' diffusion, so that no gate contact lies in it.
+
+        Two rows with no gate contacts between them share one band, because their diffusions stand
+        closer than two bands may.
+        """
         bands = []
         for row in self.rows:
             if row.kind != "pfet":
@@ -144,26 +148,40 @@ class Drawer:
             right = max(s.x0 + s.width for s in row.strips) + IMPLANT
             bottom = row.y + min(row.diff_y(s)[0] for s in row.strips) - IMPLANT
             top = row.y + max(row.diff_y(s)[1] for s in row.strips) + IMPLANT
-            bands.append(Box(left, bottom, right, top))
-        bands.sort(key=lambda b: b.y0)
-        for lower, upper in zip(bands, bands[1:]):
-            if upper.y0 - lower.y1 < IMPLANT_SPACE:
-                raise LayoutError("the PMOS rows stand too close for their implants")
-        for band in bands:
+            band = Box(left, bottom, right, top)
+            if bands:
+                lower, lower_row = bands[-1]
+                if band.y0 - lower.y1 < IMPLANT_SPACE:
+                    pads_between = any(f.side == "top" for f in lower_row.fingers) or \
+                        any(f.side == "bottom" for f in row.fingers)
+                    if pads_between:
+                        raise LayoutError("the PMOS rows stand too close for their implants")
+                    bands[-1] = (lower.union(band), row)
+                    continue
+            bands.append((band, row))
+        for band, _ in bands:
             self.add("psdm", band)
 
     def pads(self):
         """npc over each line of gate contacts, and poly and li1 between touching contacts of one net."""
         for row in self.rows:
             for side in ("top", "bottom"):
-                fingers = [f for f in row.fingers if f.side == side]
-                if not fingers:
-                    continue
+                # one npc box for each strip, merged with the next where the two would stand too close
+                spans = []
+                for strip in row.strips:
+                    fingers = [f for f in strip.fingers if f.side == side]
+                    if not fingers:
+                        continue
+                    span = [min(f.x - self._npc_half(f) for f in fingers),
+                            max(f.x + self._npc_half(f) for f in fingers)]
+                    if spans and span[0] - spans[-1][1] < NPC_SPACE:
+                        spans[-1][1] = span[1]
+                    else:
+                        spans.append(span)
                 y = row.y + row.pad_line(side)
                 half = CONTACT // 2 + 100
-                left = min(f.x - self._npc_half(f) for f in fingers)
-                right = max(f.x + self._npc_half(f) for f in fingers)
-                self.add("npc", Box(left, y - half, right, y + half))
+                for left, right in spans:
+                    self.add("npc", Box(left, y - half, right, y + half))
             for strip in row.strips:
                 y_gate = row.y
                 for a, b in zip(strip.fingers, strip.fingers[1:]):
@@ -185,30 +203,35 @@ class Drawer:
         inner = self.placement.rings["nmos"].inner.x1
         for r, strip, kind in self.routing.ties:
             row = self.rows[r]
+            if kind == "bridge":
+                left, right = strip
+                spans = [row.diff_y(s) for s in strip]
+                middle = row.y + (max(s[0] for s in spans) + min(s[1] for s in spans)) // 2
+                x0, x1 = left.sd_x(len(left.sd) - 1) - CONTACT // 2, right.sd_x(0) + CONTACT // 2
+                self.add("li", _rect(x0, middle - CONTACT // 2, x1, middle + CONTACT // 2))
+                continue
             bottom, top = row.diff_y(strip)
             bottom += row.y
             top += row.y
             middle = (bottom + top) // 2
             li_half = CONTACT // 2
-            if kind == "dummy":
-                finger = strip.fingers[0]
+            if kind in ("left", "right"):
+                outer = strip.sd_x(0) if kind == "left" else strip.sd_x(len(strip.sd) - 1)
+            else:
+                finger = strip.fingers[kind]
                 pad = row.y + row.pad_line(finger.side)
-                xs = [strip.sd_x(0), strip.sd_x(1)]
+                xs = [strip.sd_x(kind), strip.sd_x(kind + 1)]
                 for x in xs:
                     self.add("li", _rect(x - li_half, middle, x + li_half, pad))
                 self.add("li", _rect(xs[0] - li_half, pad - li_half, xs[1] + li_half, pad + li_half))
-                outer = xs[0] if strip.x0 < 0 else xs[1]
-            else:
-                outer = strip.sd_x(0) if kind == "left" else strip.sd_x(len(strip.sd) - 1)
+                outer = xs[0] if finger.x < 0 else xs[1]
             edge = -inner - RING_WIDTH // 2 if outer < 0 else inner + RING_WIDTH // 2
             self.add("li", _rect(outer, middle - li_half, edge, middle + li_half))
 
     def wires(self):
         inner = self.placement.rings["nmos"].inner.x1
-        segment_y = {}
         for segment in self.routing.segments:
             y = self.track_y(segment)
-            segment_y[id(segment)] = y
             left, right = segment.extent(inner)
             self.add("met1", Box(left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2))
             for x, kind in segment.items:
@@ -224,15 +247,15 @@ class Drawer:
                                  .union(_square(pin.x, y, CONTACT)))
 
         top = self.placement.box.y1
+        pair_trunks(self.routing, self.rows, self.placement)
         for trunk in self.routing.trunks:
-            ys = [segment_y[id(s)] for s in trunk.segments]
             if trunk.ring:
                 region, side = trunk.ring
                 o = self.placement.rings[region].outer
                 y = o.y0 + RING_WIDTH // 2 if side == "bottom" else o.y1 - RING_WIDTH // 2
                 self.add("via", _square(trunk.x, y, VIA))
-                ys.append(y)
-            low, high = min(ys) - TRUNK_END, max(ys) + TRUNK_END
+            low, high = trunk_ys(trunk, self.rows, self.placement)
+            low, high = low - TRUNK_END, high + TRUNK_END
             if trunk.to_top:
                 high = top
             half = TRUNK_WIDTH // 2

@@ -63,8 +63,10 @@ class Row:
     kind: str            # nfet or pfet
     strips: list
     align: str           # diffusions share their "top", "bottom" or "centre" line
+    region: str          # "pmos" or "nmos": the ring that the row sits in
+    matched: bool = False  # a row of the input and latch NMOS pairs or of the latch PMOS pair
+    facing: str = "bottom"  # side of its latch gates; tracks over the diffusion count from there
     y: int = 0           # that line, in cell coordinates
-    tracks: int = 0      # met1 tracks over the diffusion
     channel: dict = field(default_factory=lambda: {"top": 0, "bottom": 0})
 
     @property
@@ -86,9 +88,10 @@ class Row:
     def pad_line(self, side):
         """Centre line of the gate contacts on one side, relative to the row line."""
         offset = self.strips[0].fingers[0].cell.pad_offset
+        strips = [s for s in self.strips if any(f.side == side for f in s.fingers)] or self.strips
         if side == "top":
-            return max(self.diff_y(s)[1] for s in self.strips) + offset
-        return min(self.diff_y(s)[0] for s in self.strips) - offset
+            return max(self.diff_y(s)[1] for s in strips) + offset
+        return min(self.diff_y(s)[0] for s in strips) - offset
 
     def track_y(self, band, index):
         """Centre of met1 track `index` of band "in", "top" or "bottom", relative to the row line."""
@@ -109,7 +112,8 @@ class Row:
             return [top - TRACK_MARGIN - k * TRACK_PITCH for k in range(count)]
         span = (count - 1) * TRACK_PITCH
         first = (bottom + top) // 2 - span // 2
-        return [first + k * TRACK_PITCH for k in range(count)]
+        tracks = [first + k * TRACK_PITCH for k in range(count)]
+        return tracks[::-1] if self.facing == "top" else tracks
 
     def allowed_tracks(self, strip):
         bottom, top = self.diff_y(strip)
@@ -175,25 +179,6 @@ def _ring_gap(row_reach):
 
 # strips of each row
 
-def _pads_clash(a, b):
-    """True when the gate contacts of neighbouring fingers a and b cannot sit on one side."""
-    distance = (a.cell.l + b.cell.l) // 2 + SD_LENGTH
-    gap = distance - a.cell.pad_half_width() - b.cell.pad_half_width()
-    return gap < POLY_SPACE
-
-
-def _assign_sides(fingers, preferred):
-    """Gate contact sides along one strip: the preferred side unless it clashes with the last finger."""
-    sides = []
-    for index, finger in enumerate(fingers):
-        side = preferred[index]
-        if index and sides[-1] == side and fingers[index - 1].gate != finger.gate \
-                and _pads_clash(fingers[index - 1], finger):
-            side = "bottom" if side == "top" else "top"
-        sides.append(side)
-    return sides
-
-
 class Sizes:
     def __init__(self, design):
         self.kind = {}
@@ -212,13 +197,6 @@ def _finger(sizes, device, gate, side, w=None, l=None, kind=None):
     cell = DeviceCell(kind or sizes.kind[device], w or sizes.w[device], l or sizes.l[device],
                       side == "top", side == "bottom")
     return Finger(device, cell, gate, side)
-
-
-def _with_sides(sizes, spec, preferred):
-    """spec: list of (device, gate); returns fingers with contact sides and cells."""
-    probes = [_finger(sizes, d, g, "top") for d, g in spec]
-    sides = _assign_sides(probes, preferred)
-    return [_finger(sizes, d, g, s) for (d, g), s in zip(spec, sides)]
 
 
 def _stretched_pad(fingers):
@@ -248,10 +226,6 @@ def _mirror(strip):
     return Strip(list(reversed(strip.fingers)), list(reversed(strip.sd)))
 
 
-def _copy(strip):
-    return Strip([Finger(f.device, f.cell, f.gate, f.side) for f in strip.fingers], list(strip.sd))
-
-
 def _alternating(sizes, device, gate, outer, inner, side):
     """A device of nf fingers on one diffusion, outer net first: outer, inner, outer, ..."""
     nf = sizes.nf[device]
@@ -261,57 +235,84 @@ def _alternating(sizes, device, gate, outer, inner, side):
 
 
 def _dummy(kind, w, l, rail, side):
-    return Strip([Finger("dummy", DeviceCell(kind, w, l, side == "top", side == "bottom"), rail, side)],
-                 [rail, rail])
+    return Finger("dummy", DeviceCell(kind, w, l, side == "top", side == "bottom"), rail, side)
 
 
-def _matched_row(name, kind, half, mirror_half, count, rail, dummy_side):
-    halves = []
-    for k in range(count):
-        halves.append(_copy(half if k % 2 == 0 else mirror_half))
-    first, last = halves[0].fingers[0].cell, halves[-1].fingers[-1].cell
-    strips = [_dummy(kind, first.w, first.l, rail, dummy_side)] + halves + \
-             [_dummy(kind, last.w, last.l, rail, dummy_side)]
-    stretch = _stretched_pad(half.fingers)
+def _pair_row(name, kind, region, strips, rail, dummy_side, facing):
+    """Matched row with a dummy on its own diffusion at each end."""
+    first, last = strips[0].fingers[0].cell, strips[-1].fingers[-1].cell
+    strips = [Strip([_dummy(kind, first.w, first.l, rail, dummy_side)], [rail, rail])] + strips + \
+             [Strip([_dummy(kind, last.w, last.l, rail, dummy_side)], [rail, rail])]
+    stretch = max(_stretched_pad(strip.fingers) for strip in strips)
     if stretch:
         _restretch(strips, stretch)
-    return Row(name, kind, strips, "centre")
+    return Row(name, kind, strips, "centre", region, matched=True, facing=facing)
 
 
 def build_rows(design):
+    """Rows from bottom to top, each the mirror image of itself about x = 0 with A and B exchanged.
+
+    The input pair stacked on the latch NMOS pair and the latch PMOS pair take one row for each
+    finger, with a dummy at both ends, in place of a single dummy, A, B, B, A, dummy row. The rows
+    alternate between A on the left and B on the left, so two fingers make a common-centroid quad
+    (A top left and bottom right). This keeps the ABBA centroid in two dimensions, and unlike a
+    single ABBA row, which its mirror maps A onto A, it lets the whole cell be its own mirror image
+    with qa on one side and qb on the other.
+    """
     s = Sizes(design)
 
-    # row 1: each input finger in series with its latch finger, ABBA by half-strips
-    spec = [("latch_na", "qb"), ("input_a", "BL"), ("input_b", "BLB"), ("latch_nb", "qa")]
-    fingers = _with_sides(s, spec, ["bottom", "top", "top", "bottom"])
-    half = Strip(fingers, ["qa", "xa", "s", "xb", "qb"])
-    strip_row = _matched_row("nmos_strip", "nfet", half, _mirror(half), s.nf["input_a"], "VSS", "bottom")
-    for k, strip in enumerate(strip_row.strips[1:-1]):
-        strip.sd = [f"{n}{k // 2}" if n in ("xa", "xb") else n for n in strip.sd]
+    # input finger in series with its latch finger, "s xa qa | qb xb s" on two diffusions, so that
+    # the outputs and their latch gates sit at the middle; each two rows face each other with their
+    # latch gates
+    nmos_pairs = []
+    for k in range(s.nf["input_a"]):
+        latch_side = "bottom" if k % 2 == 0 else "top"
+        input_side = "top" if latch_side == "bottom" else "bottom"
+        halves = [[("input_a", "BL", input_side), ("latch_na", "qb", latch_side)],
+                  [("latch_nb", "qa", latch_side), ("input_b", "BLB", input_side)]]
+        nets = [["s", f"xa{k}", "qa"], ["qb", f"xb{k}", "s"]]
+        if k % 2:
+            halves = [[("input_b", "BLB", input_side), ("latch_nb", "qa", latch_side)],
+                      [("latch_na", "qb", latch_side), ("input_a", "BL", input_side)]]
+            nets = [["s", f"xb{k}", "qb"], ["qa", f"xa{k}", "s"]]
+        strips = [Strip([_finger(s, d, g, side) for d, g, side in half], sd) for half, sd in zip(halves, nets)]
+        nmos_pairs.append(_pair_row(f"nmos_pair_{k}", "nfet", "nmos", strips, "VSS", input_side, latch_side))
 
-    # row 2: tail between the NMOS buffers
+    # cross-coupled PMOS pair, "VDD qa | qb VDD" and "VDD qb | qa VDD", facing each other likewise
+    pmos_pairs = []
+    for k in range(s.nf["latch_pa"]):
+        side = "bottom" if k % 2 == 0 else "top"
+        a = _finger(s, "latch_pa", "qb", side)
+        b = _finger(s, "latch_pb", "qa", side)
+        strips = [Strip([a], ["VDD", "qa"]), Strip([b], ["qb", "VDD"])]
+        if k % 2:
+            strips = [Strip([b], ["VDD", "qb"]), Strip([a], ["qa", "VDD"])]
+        pmos_pairs.append(_pair_row(f"pmos_pair_{k}", "pfet", "pmos", strips, "VDD", side, side))
+
+    # The enable of the tail and of the precharge pair face each other across the boundary. Where
+    # both matched pairs have blocks of facing rows, the buffer gates face the other way, towards
+    # the rows of the pairs, which leaves the enable a channel of its own and a short column on
+    # the centre line. With single rows the buffer gates share the enable's channel, which keeps
+    # the least cell small.
+    paired = s.nf["input_a"] > 1 and s.nf["latch_pa"] > 1
+    nmos_buffers, pmos_buffers = ("top", "bottom") if paired else ("bottom", "top")
+
+    # tail between the NMOS buffers
     tail = _alternating(s, "tail", "EN", "VSS", "s", "bottom")
-    buffer_a = _alternating(s, "buffer_na", "qa", "VSS", "OUT", "bottom")
-    buffer_b = _mirror(_alternating(s, "buffer_nb", "qb", "VSS", "OUTB", "bottom"))
-    tail_row = Row("nmos_tail", "nfet", [buffer_a, tail, buffer_b], "bottom")
+    buffer_a = _alternating(s, "buffer_na", "qa", "VSS", "OUT", nmos_buffers)
+    buffer_b = _mirror(_alternating(s, "buffer_nb", "qb", "VSS", "OUTB", nmos_buffers))
+    tail_row = Row("nmos_tail", "nfet", [buffer_a, tail, buffer_b], "bottom", "nmos")
 
-    # row 3: cross-coupled PMOS pair, ABBA by half-strips
-    spec = [("latch_pa", "qb"), ("latch_pb", "qa")]
-    fingers = _with_sides(s, spec, ["top", "top"])
-    half = Strip(fingers, ["qa", "VDD", "qb"])
-    latch_row = _matched_row("pmos_latch", "pfet", half, _mirror(half), s.nf["latch_pa"], "VDD", "top")
-
-    # row 4: precharge pair between the PMOS buffers
+    # precharge pair "VDD qa | qb VDD" between the PMOS buffers
     nf = s.nf["precharge_a"]
-    pre_a = _alternating(s, "precharge_a", "EN", "qa" if nf % 2 else "VDD", "VDD" if nf % 2 else "qa", "top")
-    pre_b = _mirror(_alternating(s, "precharge_b", "EN", "qb" if nf % 2 else "VDD",
-                                 "VDD" if nf % 2 else "qb", "top"))
-    precharge = Strip(pre_a.fingers + pre_b.fingers, pre_a.sd + pre_b.sd[1:])
-    pbuf_a = _alternating(s, "buffer_pa", "qa", "VDD", "OUT", "top")
-    pbuf_b = _mirror(_alternating(s, "buffer_pb", "qb", "VDD", "OUTB", "top"))
-    pre_row = Row("pmos_precharge", "pfet", [pbuf_a, precharge, pbuf_b], "top")
+    pre_a = _alternating(s, "precharge_a", "EN", "VDD", "qa", "top")
+    pre_b = _mirror(_alternating(s, "precharge_b", "EN", "VDD", "qb", "top"))
+    precharge = [pre_a, pre_b] if nf % 2 else [Strip(pre_a.fingers + pre_b.fingers, pre_a.sd + pre_b.sd[1:])]
+    pbuf_a = _alternating(s, "buffer_pa", "qa", "VDD", "OUT", pmos_buffers)
+    pbuf_b = _mirror(_alternating(s, "buffer_pb", "qb", "VDD", "OUTB", pmos_buffers))
+    pre_row = Row("pmos_precharge", "pfet", [pbuf_a] + precharge + [pbuf_b], "top", "pmos")
 
-    rows = [latch_row, pre_row, tail_row, strip_row]
+    rows = list(reversed(pmos_pairs)) + [pre_row, tail_row] + list(reversed(nmos_pairs))
     for row in rows:
         width = sum(strip.width for strip in row.strips) + DIFF_SPACE * (len(row.strips) - 1)
         x = -(width // 2)
@@ -334,7 +335,7 @@ class Ring:
 
 @dataclass
 class Placement:
-    rows: list           # bottom to top: latch, precharge, tail, strip
+    rows: list           # bottom to top: PMOS pair rows, precharge, tail, NMOS pair rows
     rings: dict          # region name to Ring
     well: Box            # n-well over the PMOS rows and their ring
     boundary: int        # y where the NMOS and PMOS implants meet
@@ -353,27 +354,26 @@ def ring_x(rows, extra=0):
     return max(row.half_width() for row in rows) + DIFF_SPACE + extra
 
 
+def _stack_region(rows, bottom):
+    """Places one ring's rows upwards from the outer edge of its ring; returns the ring's top edge."""
+    rows[0].y = bottom + RING_WIDTH + _ring_gap(rows[0].envelope("bottom"))
+    for lower, upper in zip(rows, rows[1:]):
+        upper.y = lower.y + _gap(lower.envelope("top"), upper.envelope("bottom"), SPACING)
+    return rows[-1].y + _ring_gap(rows[-1].envelope("top")) + RING_WIDTH
+
+
 def stack(rows, extra=0):
     """Places the rows and rings bottom to top; channel track counts must already be set on the rows.
 
     The PMOS rows sit in their well at the bottom and the NMOS rows above them, so that the input
     pair at the top is nearest the bitlines and the buffers and the enable meet across the boundary.
     """
-    latch_row, pre_row, tail_row, strip_row = rows
     inner = ring_x(rows, extra)
-
-    # PMOS region in its well
     n_bottom = 0
-    latch_row.y = n_bottom + RING_WIDTH + _ring_gap(latch_row.envelope("bottom"))
-    pre_row.y = latch_row.y + _gap(latch_row.envelope("top"), pre_row.envelope("bottom"), SPACING)
-    n_top = pre_row.y + _ring_gap(pre_row.envelope("top")) + RING_WIDTH
+    n_top = _stack_region([r for r in rows if r.region == "pmos"], n_bottom)
     boundary = n_top + WELL
-
-    # NMOS region
     p_bottom = boundary + PTAP_TO_WELL
-    tail_row.y = p_bottom + RING_WIDTH + _ring_gap(tail_row.envelope("bottom"))
-    strip_row.y = tail_row.y + _gap(tail_row.envelope("top"), strip_row.envelope("bottom"), SPACING)
-    p_top = strip_row.y + _ring_gap(strip_row.envelope("top")) + RING_WIDTH
+    p_top = _stack_region([r for r in rows if r.region == "nmos"], p_bottom)
 
     x1 = inner + RING_WIDTH
     rings = {"pmos": Ring("VDD", Box(-x1, n_bottom, x1, n_top)),
