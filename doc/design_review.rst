@@ -82,8 +82,12 @@ names that part and the test that it must bring.
      - medium
      - EN is driven by two inverters on their own supply, and the charge of that supply is counted
        with that of VDD.
-     - ``tests/test_energy.py``: a tail 2 µm wider raises the energy by about the hand figure of the
-       added gate capacitance times VDD².
+     - ``tests/test_energy.py`` adds two tail fingers of 1.0/0.15 µm at tt_1v98. The charge of the
+       EN supply rises by 11.7 fJ against a hand figure of 12.4 fJ (3.15 fF of gate and overlap
+       capacitance times VDD²), which passes. The whole energy rises by 19.5 fJ, because the
+       wider tail also conducts together with the precharge devices at both edges of EN, so the
+       test that holds the whole rise to the hand figure within 35% fails and stays as a listed
+       miss.
    * - R8
      - With a separate cell for every device, an all-minimum sizing takes about 57 µm² before
        routing and a realistic input pair about 79 µm², against a 60 µm² row.
@@ -118,8 +122,12 @@ names that part and the test that it must bring.
        after ``reset``, and in the project's own Monte Carlo a ``reset`` draws a new mismatch
        sample. Each step would then see other thresholds, and the measured sigma would be too low.
      - high
-     - The offset bench steps the input with ``alter`` on the source values and never calls
-       ``reset`` within a sample.
+     - Held in part. A probe of one nfet_01v8 with the kit's mismatch showed that ``alterparam``
+       moves nothing until ``reset``. With ``.option seed`` in the deck, as signoff and
+       ``parma.sim`` write it, every ``reset`` drew the same sample again; without it, every
+       ``reset`` drew a new one. The offset bench will step the input with ``alter`` on the
+       source values and never call ``reset`` within a sample, so that neither depends on the
+       seed option.
      - Comes with the offset bench. Its test applies one input early in the ramp and again late in
        it, and requires the same threshold for every device both times.
    * - S2
@@ -127,13 +135,18 @@ names that part and the test that it must bring.
        drain. The unequal load gives a fixed offset that the sigma rows do not see, and mirrored
        routing cannot map A onto B on such a strip.
      - high
-     - The diffusion is broken between the half-strips, so both latch outputs have the same drain
-       area. Where mirroring cannot serve, the router routes partner nets to equal length.
+     - Held. The first layout, with strips broken at the centre and partner nets routed to equal
+       length, printed a nominal trip point of +5.7 to +13.1 mV after extraction, because the
+       latch moves about 70 mV for each fF of imbalance between its outputs at 1.62 V. The
+       layout is now mirror-symmetric with A and B exchanged: one row per finger, rows broken
+       between qa and qb, a common-centroid quad for two fingers, and every partner net routed as
+       the mirror image of the other. The same bench then printed +0.04 to +1.29 mV.
      - The ``balance`` bench measures the trip point with mismatch off at every corner on the
-       extracted netlist, and its figure is held as a goal in the project's own sign-off
-       configuration. ``tests/test_balance.py`` checks that a 10 mV shift on one input gate moves
-       that trip point by 10 mV. The optimiser, when it comes, will hold ``offset_3sigma`` as a
-       binding constraint.
+       extracted netlist, and the row ``balance`` of ``signoff/sense_amp.toml`` holds it within
+       ±6.6 mV. ``tests/test_balance.py`` checks that a 10 mV shift on one input gate moves that
+       trip point by 10 mV, and ``tests/test_layout.py`` that every device has its mirror partner
+       and partner nets have equal wiring. The optimiser, when it comes, will hold
+       ``offset_3sigma`` as a binding constraint.
    * - S3
      - A pattern schedule that never reads a row again after both ports have read it together would
        pass even if a same-row read destroyed the stored bit.

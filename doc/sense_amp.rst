@@ -132,32 +132,42 @@ the inverters drive both outputs low, so the outputs must be sampled before EN f
 Layout
 ------
 
-``make layout`` draws the cell. Magic's device generators draw the devices as GDS cells, a
-klayout.db placer places them in four rows, and the project's own router connects them on li1,
-met1 and met2. The pins are labelled on metal in the top cell.
+``make layout`` draws the cell. Magic's device generators draw each finger as a GDS cell, a
+klayout.db placer places the fingers in rows, and the project's own router connects them on li1,
+met1 and met2. The pins are labelled on metal in the top cell. The whole cell is the mirror image of
+itself about its vertical centre line, with every A device and net on one side and its B partner
+on the other.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Order
-   * - input pair stacked on the latch NMOS pair
-     - dummy, A, B, B, A, dummy, each input finger in series with its latch finger
+   * - Rows
+     - Order, left to right
+   * - input pair stacked on the latch NMOS pair, one row per finger
+     - dummy, ``s``, input, ``xa``, latch, ``qa`` | ``qb``, latch, ``xb``, input, ``s``, dummy, with
+       A and B exchanged in every other row
    * - tail and NMOS buffers
-     - tail fingers, buffer devices
-   * - latch PMOS pair
-     - dummy, A, B, B, A, dummy
+     - ``buffer_na``, tail fingers, ``buffer_nb``
+   * - latch PMOS pair, one row per finger
+     - dummy, ``VDD``, ``qa`` | ``qb``, ``VDD``, dummy, with A and B exchanged in every other row
    * - precharge and PMOS buffers
-     - precharge devices, buffer devices
+     - ``buffer_pa``, ``precharge_a`` | ``precharge_b``, ``buffer_pb``
 
-Each pair is drawn as a strip of shared diffusion, and each input finger is stacked on the diffusion
-of the latch finger in series with it. Each strip is broken in the middle, between its half-strips
-(dummy, A, B and B, A, dummy). On a continuous strip, ``qa`` would take both end drains and ``qb``
-one shared drain, and the unequal load would give a fixed offset. With the break, both latch nodes
-have the same drain area. The router routes each net of a matched pair as the mirror image of its
-partner, and where mirroring cannot serve, it routes the two nets to equal length. A P+ guard ring
-tied to VSS surrounds the NMOS rows, and an N+ guard ring tied to VDD surrounds the PMOS rows inside
-the n-well. Every terminal of a dummy is tied to its own rail.
+Each input finger shares its diffusion with the latch finger in series with it. With two fingers,
+the rows of a pair form a common-centroid quad: A at top left and bottom right, B at top right and
+bottom left. This departs from the single strip (dummy, A, B, B, A, dummy) of the plan. Mirroring
+such a strip maps A onto A, so its latch nodes cannot be routed as mirror images. On a continuous
+strip ``qa`` also takes both end drains and ``qb`` one shared drain. Both give a fixed offset, which
+the sigma rows cannot see. In the quad each row is broken between ``qa`` and ``qb``, both latch
+nodes have the same drain area, and every net of a matched pair is routed as the mirror image of
+its partner. The wires of ``qa`` and ``qb`` that must cross the centre line run on four tracks
+between two facing rows, alternating ``qa`` and ``qb``, so that the block is also its own mirror
+image top to bottom with A and B exchanged.
+
+A P+ guard ring tied to VSS surrounds the NMOS rows, and an N+ guard ring tied to VDD surrounds the
+PMOS rows inside the n-well. Every terminal of a dummy is tied to its own rail. ``parma area``
+returns the bounding box of a sizing from the same placement code without drawing, which the
+optimiser will use as its area estimate.
 
 Testbenches
 -----------
@@ -191,7 +201,7 @@ the falling edge the charge it drew on the rising edge.
      - ``balance_mv``
 
 The ``balance`` figure shows a systematic offset, such as one from unequal loads on the latch
-nodes, which the sigma rows cannot see. It is held as a goal in the project's own configuration. A
+nodes, which the sigma rows cannot see. The row ``balance`` of the project's own configuration holds it within ±6.6 mV, which is what the 36 mV of ``offset_3sigma`` leaves after three times the optimiser's sigma target of 9.8 mV. A
 trip point outside ±40 mV prints no figure, and the run fails. The offset, kickback and pattern
 benches come with later parts of the project.
 
