@@ -83,8 +83,8 @@ names that part and the test that it must bring.
      - EN is driven by two inverters on their own supply, and the charge of that supply is counted
        with that of VDD.
      - ``tests/test_energy.py`` adds two tail fingers of 1.0/0.15 µm at tt_1v98. The charge of the
-       EN supply rises by 11.7 fJ against a hand figure of 12.4 fJ (3.15 fF of gate and overlap
-       capacitance times VDD²), which passes. The whole energy rises by 19.5 fJ, because the
+       EN supply rises by 11.8 fJ against a hand figure of 12.4 fJ (3.15 fF of gate and overlap
+       capacitance times VDD²), which passes. The whole energy rises by 20.5 fJ, because the
        wider tail also conducts together with the precharge devices at both edges of EN, so the
        test that holds the whole rise to the hand figure within 35% fails and stays as a listed
        miss.

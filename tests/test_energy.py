@@ -43,7 +43,7 @@ def runs(tmp_path_factory):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "the wider tail also draws about 7 fJ more from VDD, half at each edge of EN, where the tail and the "
     "precharge devices conduct together; a gate-capacitance figure leaves this out, and on the hand sizing "
-    "the difference was 19.5 fJ against 12.4 fJ, of which the EN supply drew 11.7 fJ"))
+    "the difference was 20.5 fJ against 12.4 fJ, of which the EN supply drew 11.8 fJ"))
 def test_wider_tail_energy(runs):
     added = runs[4]["energy_fj"] - runs[2]["energy_fj"]
     assert abs(added / HAND_FJ - 1) <= TOLERANCE, f"{added:.2f} fJ against {HAND_FJ:.2f} fJ by hand"

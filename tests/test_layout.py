@@ -6,6 +6,7 @@ import pytest
 from parma import cli, design
 from parma.layout import build, magic
 from parma.layout.geometry import DeviceCell
+from parma.layout.place import TRACK_PITCH
 from parma.layout.route import PAIRS, trunk_ys
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,5 +90,10 @@ def test_cell_is_its_own_mirror_image(path):
     plan = build.plan(design.load(path))
     placed = sorted((cell.name, x, y) for cell, x, y in plan.instances)
     assert placed == sorted((cell.name, -x, y) for cell, x, y in plan.instances)
+    blocks = sum(1 for trunk in plan.routing.trunks if trunk.core) // 4
     for a, b in PAIRS:
-        assert wiring(plan, a) == wiring(plan, b), (a, b)
+        met1, met2, mcons, vias = wiring(plan, a)
+        if a == "qa":
+            # qb takes the middle tracks of each block of facing rows, one pitch further from both rows
+            met2 += 2 * blocks * TRACK_PITCH
+        assert wiring(plan, b) == (met1, met2, mcons, vias), (a, b)

@@ -11,9 +11,11 @@ TRUNK_SPACE = MET_SPACE
 TRUNK_STEP = 20
 COLUMN = TRUNK_WIDTH + TRUNK_SPACE
 VIA_PITCH = 150 + 170            # least distance between two vias that do not coincide
-CORE_CLEARANCE = 200             # extra room between a main output column and the other output's block
+CORE_CLEARANCE = 350             # extra room between a main output column and the other output's block
+OUTPUT_CLEARANCE = 340           # extra room between a column of the outputs and a column of any other net
 
 RAILS = ("VSS", "VDD")
+OUTPUTS = ("qa", "qb")
 PAIRS = [("qa", "qb"), ("BL", "BLB"), ("OUT", "OUTB")]
 MIRROR = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 SINGLES = ["EN", "s"]
@@ -178,10 +180,12 @@ class Core:
     images of each other about the channel between them, with A and B exchanged. The block is
     routed alike. Each diffusion contact rises or falls on its own column to a track of the
     channel, which takes the latch gate of the same net and runs out to the net's main column.
-    Of the four tracks, from the upper row down, qa takes the first and third and qb the second
-    and fourth, so the two outputs swap places between the halves of the channel and see the
-    same neighbours, although they cannot be mirror images of each other about x = 0 where they
-    cross.
+    qa takes the track next to each row and qb the two middle tracks, so the block is its own
+    image under a half turn and a qa track runs beside a qb track twice rather than three times.
+    This matters because coupling between qa and qb slows the latch about five times as much as
+    a capacitance of the same size from each output to a rail. The outputs cannot be mirror
+    images of each other about x = 0 where they cross, and with this order qb's two columns are
+    one track longer than qa's, which moves the trip point by about -1.5 mV.
     """
     consumed: list       # contacts that the block connects
     points: list         # diffusion contacts, each with the foot of its column
@@ -193,9 +197,11 @@ class Core:
 class Strategy:
     in_row_weight: int = 10      # cost of track length over the diffusion, against length in a channel
     mirror_singles: bool = True  # s and EN take two mirrored columns where they can
+    clearance: int = OUTPUT_CLEARANCE  # kept between the columns of the outputs and of other nets
 
 
-STRATEGIES = [Strategy(weight, mirror) for mirror in (True, False) for weight in (10, 1)]
+STRATEGIES = [Strategy(weight, mirror, clearance) for clearance in (OUTPUT_CLEARANCE, 0)
+              for mirror in (True, False) for weight in (10, 1)]
 
 
 class Router:
@@ -276,7 +282,7 @@ class Router:
 
         points = [point("qa", upper, -q), point("qb", upper, q), point("qa", lower, q), point("qb", lower, -q)]
         faces = [face("qa", upper, "bottom", -q, 0), face("qb", upper, "bottom", q, 1),
-                 face("qa", lower, "top", q, 1), face("qb", lower, "top", -q, 0)]
+                 face("qa", lower, "top", q, 0), face("qb", lower, "top", -q, 1)]
         columns = [(p.net, x, [p, f]) for p, f, x in zip(points, faces, (-q, q, q, -q))]
         return Core([pin[key] for key in wanted], points, faces, columns)
 
@@ -495,34 +501,33 @@ class Router:
                 segment_b.stretch = (-hi, -lo)
 
     @staticmethod
-    def _free(net, span, x, placed):
+    def _free(net, span, x, placed, clearance=0):
         for other_net, other_x, lo, hi in placed:
             if (other_net == net and other_x == x) or hi < span[0] or lo > span[1]:
                 continue
-            if abs(other_x - x) < COLUMN:
+            gap = COLUMN
+            if (other_net in OUTPUTS) != (net in OUTPUTS):
+                gap += clearance
+            if abs(other_x - x) < gap:
                 return False
         return True
 
     def _choose(self, net, segments, placed, partner_net=None, partner=None):
         """Column for a net, and the mirror column for its partner, at the least added track length."""
-        def span_of(segs, to_top):
-            orders = [s.order for s in segs]
-            if to_top:
-                orders.append(self.top_edge)
-            return min(orders), max(orders)
-
         placed = [(t.net, t.x) + t.span(self.top_edge) for t in placed]
-        span = span_of(segments, net in TOP_PINS)
+        span = self._span_of(segments, net in TOP_PINS)
+        clearance = self.strategy.clearance
         best = None
         limit = self.reach - (self.reach % TRUNK_STEP)
         for x in range(-limit, limit + 1, TRUNK_STEP):
             if partner is not None:
-                partner_span = span_of(partner, net in TOP_PINS)
+                partner_span = self._span_of(partner, net in TOP_PINS)
                 if partner_net != net and abs(2 * x) < COLUMN:
                     continue
                 if partner_net == net and 0 < abs(2 * x) < COLUMN:
                     continue
-                if not (self._free(net, span, x, placed) and self._free(partner_net, partner_span, -x, placed)):
+                if not (self._free(net, span, x, placed, clearance) and
+                        self._free(partner_net, partner_span, -x, placed, clearance)):
                     continue
                 cost_a, cost_b = self._cost(segments, x), self._cost(partner, -x)
                 if cost_a is None or cost_b is None:
@@ -533,7 +538,7 @@ class Router:
                 if any(t.net == partner_net and abs(t.x - x) < COLUMN + CORE_CLEARANCE for t in self._core_trunks):
                     continue
             else:
-                if not self._free(net, span, x, placed):
+                if not self._free(net, span, x, placed, clearance):
                     continue
                 cost = self._cost(segments, x)
                 if cost is None:
@@ -544,6 +549,12 @@ class Router:
         if best is None:
             raise NoColumn(f"router: no free column for net {net}")
         return best[1]
+
+    def _span_of(self, segments, to_top):
+        orders = [s.order for s in segments]
+        if to_top:
+            orders.append(self.top_edge)
+        return min(orders), max(orders)
 
     def _units(self, members):
         """Groups a band's segments into mirror pairs, self-symmetric segments and leftovers."""
