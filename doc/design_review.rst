@@ -92,12 +92,15 @@ names that part and the test that it must bring.
      - With a separate cell for every device, an all-minimum sizing takes about 57 µm² before
        routing and a realistic input pair about 79 µm², against a 60 µm² row.
      - high
-     - Each pair is one strip of shared diffusion with dummies, and each input finger is stacked in
-       series with its latch NMOS finger on the same diffusion.
+     - Each pair shares its diffusion, with dummies at the ends, and each input finger is stacked
+       in series with its latch NMOS finger on the same diffusion (one row per finger, as in S2).
+       ``parma area`` gives 44.7 µm² before routing and 62.6 µm² after routing for the all-minimum
+       sizing, and 107.5 µm² and 121.7 µm² for the hand sizing, so the routing channels alone
+       take the all-minimum cell over the row.
      - ``tests/test_layout.py``: the placer's box for the all-minimum sizing is at most 45 µm²
        before routing, and the box computed without drawing equals the drawn box. The area row is
-       judged on every sign-off run. The bound of about 50 µm² for a sizing confirmed in 500 samples
-       comes with the optimiser.
+       judged on every sign-off run and is pending. The bound of about 50 µm² for a sizing
+       confirmed in 500 samples comes with the optimiser.
    * - R9
      - Sign-off starts one ngspice process for each corner and sample. With a continuous offset ramp
        at 24 s of a core a run, the offset runs alone would need about 145 minutes on two cores

@@ -46,8 +46,8 @@ device.
      - ML3, ML4
      - input pair, gates on BL and BLB
      - NMOS
-     - 1.7
-     - 0.3
+     - 2.55
+     - 0.2
      - 2
    * - ``latch_pa``, ``latch_pb``
      - ML5, ML6
@@ -60,8 +60,8 @@ device.
      - ML7, ML8
      - cross-coupled NMOS pair
      - NMOS
-     - 1.7
-     - 0.3
+     - 2.55
+     - 0.2
      - 2
    * - ``tail``
      - ML9
@@ -86,15 +86,21 @@ device.
      - 2
 
 The sizing is ``designs/sense_amp.toml``. It was chosen by hand and will be replaced by the
-optimiser. The input pair and the latch NMOS pair are both two fingers of 1.7/0.3 µm, which the
-kit's NMOS matching constant with its factor F(w, L) (1.48 at this finger) puts at about 7 mV of
-pair threshold sigma each. Both NMOS pairs need the same care, because the bitlines are
-precharged to VDD and the read common mode sits at the upper edge of the window of equation (18)
-(section IV.2). There the input pair starts in the triode region, and a threshold shift on one
-latch NMOS device moves the trip point slightly more than the same shift on one input device. The
-PMOS latch pair has little effect on the offset, as section IV.1 of the paper argues. The tail
-and the buffers were chosen in schematic runs of the delay bench at ss_1v62 and of the energy
-bench at tt_1v98.
+optimiser. The input pair and the latch NMOS pair are both two fingers of 2.55/0.2 µm, which the
+kit's NMOS matching constant with its factor F(w, L) (1.54 at this finger) puts at 7.3 mV of pair
+threshold sigma each. Both NMOS pairs need the same care, because the bitlines are precharged to
+VDD and the read common mode sits at the upper edge of the window of equation (18) (section IV.2).
+There the input pair starts in the triode region, and a threshold shift on one latch NMOS device
+moves the trip point slightly more than the same shift on one input device. The PMOS latch pair
+has no term in equation (17) (section IV.1), and its width is set by speed.
+
+The length of the latch NMOS devices sets the regeneration speed. The wiring of the latch nodes
+adds about 110 ps at ss_1v62, mostly through the capacitance between ``qa`` and ``qb``, which
+costs about 27 ps for each fF. Two fingers of 2.04/0.25 µm, with the same gate area and 7.1 mV of
+sigma, gave 414 ps at ss_1v62 in ``signoff sim`` of the delay bench on the extracted layout of the
+same generator, so the shorter and wider finger was taken. The gate area of
+both NMOS pairs also sets most of the energy, because the common source and the series nodes under
+it are charged again in every precharge. The energy row is not met on this sizing.
 
 Ports
 -----
@@ -245,78 +251,56 @@ The energy row is held at the typical corners only, as the specification sets it
 Results
 -------
 
-The figures are from ``signoff run signoff/sense_amp.toml`` on the extracted netlist.
-
-PLACEHOLDER (to be replaced before commit): figures to be filled from the CI run.
+The figures are from the sign-off run of ``.ci/run`` on commit a0748eb in a clean clone, on the
+netlist that Magic extracted from the layout. The figures in parentheses are from
+``signoff sim signoff/sense_amp.toml delay energy --schematic`` on the same commit. The limits are
+400 ps for each delay, 250 fJ for the energy at the typical corners, and ±6.6 mV for the balance.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Corner
-     - Limit
-     - Figure
-   * - ``delay_pos``
-     - tt_1v62
-     - at most 400 ps
-     -
-   * - ``delay_pos``
-     - tt_1v98
-     - at most 400 ps
-     -
-   * - ``delay_pos``
-     - ss_1v62
-     - at most 400 ps
-     -
-   * - ``delay_pos``
-     - ss_1v98
-     - at most 400 ps
-     -
-   * - ``delay_pos``
-     - ff_1v62
-     - at most 400 ps
-     -
-   * - ``delay_pos``
-     - ff_1v98
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - tt_1v62
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - tt_1v98
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - ss_1v62
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - ss_1v98
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - ff_1v62
-     - at most 400 ps
-     -
-   * - ``delay_neg``
-     - ff_1v98
-     - at most 400 ps
-     -
-   * - ``energy``
-     - tt_1v62
-     - at most 250 fJ
-     -
-   * - ``energy``
-     - tt_1v98
-     - at most 250 fJ
-     -
-   * - ``area``
-     - layout
-     - at most 60 µm²
-     -
-   * - ``balance``
-     - every corner
-     - goal
-     -
+   * - Corner
+     - ``delay_pos`` (ps)
+     - ``delay_neg`` (ps)
+     - ``energy`` (fJ)
+     - ``balance`` (mV)
+   * - ``tt_1v62``
+     - 297 (208)
+     - 280 (197)
+     - 207 (146)
+     - -1.6
+   * - ``tt_1v98``
+     - 199 (138)
+     - 190 (133)
+     - 342 (241)
+     - -1.3
+   * - ``ss_1v62``
+     - 358 (251)
+     - 331 (236)
+     - not held
+     - +0.6
+   * - ``ss_1v98``
+     - 232 (161)
+     - 221 (154)
+     - not held
+     - -1.3
+   * - ``ff_1v62``
+     - 248 (174)
+     - 236 (167)
+     - not held
+     - -1.3
+   * - ``ff_1v98``
+     - 172 (121)
+     - 166 (117)
+     - not held
+     - -1.5
+
+The energy at tt_1v98 is over its row, and the cell is 121.7 µm² against a row of 60 µm²
+(6.39 µm by 19.04 µm). Both stand on ``signoff/pending``. DRC in the kit's KLayout deck and in
+Magic, LVS and extraction pass in the same run. In its extracted netlist the wiring of ``qa`` and
+``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the common source ``s`` carries
+6.24 fF.
+
+The delay bench takes its first decision (``delay_pos``) after a precharge that has settled
+completely, as after an idle period, and its second after 5 ns of precharge. The first is the
+slower of the two in the schematic as well, so the difference is one of history, not of sign.
