@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice. In the first review, three reviewers
-worked concrete cases through the plan, some with short ngspice probes, and their findings are R1 to
-R10. The second review was a reading of the plan alone, with nothing simulated, and its four cases
-are S1 to S4. The table gives, for each finding, the failing case, its severity, the fix and the
-test or run that covers it. Where the part that a finding concerns is not built yet, the last column
-names that part and the test that it must bring.
+The findings R1 to R10 come from the design review of the plan, in which concrete cases were worked
+through the plan, some with short ngspice probes. The cases S1 to S4 come from a second reading of
+the plan alone, with nothing simulated. Each of S1 to S4 was then checked here with the shortest
+simulation that shows it, where the part exists. The table gives, for each finding, the failing
+case, its severity, the fix and the test or run that covers it. Where the part that a finding
+concerns is not built yet, the last column names that part and the test that it must bring.
 
 .. list-table::
    :header-rows: 1
