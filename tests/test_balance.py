@@ -42,3 +42,17 @@ def test_no_flip_prints_nothing(tmp_path):
     cells = with_load(CELL.read_text(), "qa", "2f")
     result = sim.run(BENCH.read_text(), cells, CORNER, name="balance", folder=tmp_path / "unbalanced")
     assert "balance_mv" not in result
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("volts", [0.035, -0.035])
+def test_trip_point_inside_bracket(volts, tmp_path):
+    assert balance(with_gate_offset(CELL.read_text(), volts), tmp_path) == pytest.approx(volts * 1e3, abs=0.5)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("volts", [0.045, -0.045])
+def test_trip_point_past_bracket_prints_nothing(volts, tmp_path):
+    cells = with_gate_offset(CELL.read_text(), volts)
+    result = sim.run(BENCH.read_text(), cells, CORNER, name="balance", folder=tmp_path)
+    assert "balance_mv" not in result
