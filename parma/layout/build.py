@@ -342,6 +342,8 @@ def _write_gds(result, devices_gds, out_path):
         box = result.box()
         if (drawn.left, drawn.bottom, drawn.right, drawn.top) != (box.x0, box.y0, box.x1, box.y1):
             raise LayoutError(f"drawn box {drawn} differs from the placer's box {box}")
+        # mkstemp makes the file private; the sign-off tools read it
+        os.chmod(temporary, 0o644)
         os.replace(temporary, out_path)
     except BaseException:
         os.unlink(temporary)
