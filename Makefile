@@ -1,29 +1,49 @@
-PYTHON ?= $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 PARMA = $(PYTHON) -m parma.cli
+INSTALLED = $(VENV)/installed
 CELL ?= sense_amp
 DESIGN ?= designs/$(CELL).toml
 
-.PHONY: design test netlist layout signoff built clean
+.PHONY: design test venv netlist layout signoff built clean fit mc
 
 # the main job on the default specification
 design: netlist layout signoff
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-netlist:
+# the package and its test tools; installed again when pyproject.toml changes
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+netlist: $(INSTALLED)
 	$(PARMA) netlist --design $(DESIGN) --out cells/$(CELL).spice
 
-layout:
+layout: $(INSTALLED)
 	$(PARMA) layout --design $(DESIGN) --out build/gds/$(CELL).gds
 
 # views built from source into build/, for the sign-off's comparison with the committed ones
-built:
+built: $(INSTALLED)
 	$(PARMA) netlist --design $(DESIGN) --out build/cells/$(CELL).spice
 	$(PARMA) layout --design $(DESIGN) --out build/gds/$(CELL).gds
 
 signoff: built
 	signoff run signoff/$(CELL).toml
+
+# pair mismatch coefficients of both devices from 500 Monte Carlo samples of each size
+fit: $(INSTALLED)
+	$(PARMA) fit --samples 500 --run-name 'make fit' $(if $(WORKERS),--workers $(WORKERS))
+
+# offset statistics of 500 samples at the typical corners on the netlist extracted from the built layout
+mc: built
+	signoff extract signoff/$(CELL).toml
+	$(PARMA) mc --netlist build/extracted/$(CELL).spice --samples 500 --run-name 'make mc' $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

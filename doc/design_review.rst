@@ -25,9 +25,12 @@ concerns is not built yet, the last column names that part and the test that it 
      - The paper's law is fitted and reported with its residuals, and the equations and the
        optimiser use A_VT·F(w, L)/sqrt(W·L) for the NMOS device. Sizes are fitted at the drawn
        finger widths, and every finger is its own instance in the schematic.
-     - Comes with the mismatch fit and model (``parma fit``, ``parma.mismatch``). Its test compares
-       the model with a 500-sample Monte Carlo of a 0.42/0.15 µm pair and of a two-finger ABBA pair
-       at 1.1/0.35 µm, within 10%. One instance for each finger, with no ``m=``, is held by
+     - ``parma fit`` (``make fit``) holds the fitted model against 500-sample Monte Carlo runs of a
+       0.42/0.15 µm NMOS pair and of two NMOS devices of two 1.1/0.35 µm fingers each, on seeds
+       that the fit does not use, and gives the residuals in ``doc/mismatch.rst`` (+1.7% and
+       +0.8% in a first run of this check). ``tests/test_mismatch.py`` repeats both with 200
+       samples within 15%, and ``tests/test_fit.py`` holds the fitted A_VT of each device within
+       15% of the kit's constant. One instance for each finger, with no ``m=``, is held by
        ``tests/test_netlist.py``.
    * - R2
      - The kickback bench let the word line fall as EN rose, so the cell's own read widened the
@@ -48,8 +51,12 @@ concerns is not built yet, the last column names that part and the test that it 
      - The offset ramp runs coarsely from −160 mV and then finely around the coarse trip point, so
        every sample prints a finite offset. The fault patch cuts the finger count or the finger
        width, whichever stays at or above 0.42 µm. Otherwise the fault is a listed miss.
-     - Comes with the offset bench and the quarter-width fault. On a copy, the fault must fail
-       ``spec:offset_sigma`` with 40 printed offsets, no voided run and no model error in any log.
+     - ``tests/test_offset.py`` places trip points at ±155 mV, which print, and at ±165 mV,
+       which print no offset. Every one of the 240 sign-off runs prints an offset. The
+       quarter-width fault cannot be planted on the hand sizing and is a listed miss
+       (``parma:fault:input_pair_quarter``): two fingers cannot be quartered, a 0.64 µm input
+       finger cannot share the diffusion of its 2.55 µm latch finger, and ``offset_sigma``
+       already fails without it.
    * - R4
      - The StrongArm latch was planned without a layout, and signoff holds every row to the
        extracted netlist, so its rows would stay pending for good.
@@ -109,8 +116,9 @@ concerns is not built yet, the last column names that part and the test that it 
      - The offset bench is a stepped ramp that stops at the trip point (at most 5 s of a core a
        run). The offset is held by a typical and an extremes row, and the quarter-width fault
        re-runs the typical row only. The CI budget is counted in processes.
-     - The stage times that ``.ci/run`` prints on every run. The cost of each offset run, at most 5
-       s of a core, is checked when the offset bench comes.
+     - The stage times that ``.ci/run`` prints on every run, and the seconds of a core of every
+       offset run, which ``parma mc`` measures and ``doc/sense_amp.rst`` gives for the sign-off
+       set of 40 samples at six corners.
    * - R10
      - A sigma from 40 samples has a relative standard error of about 11%, so a sizing of 13 mV true
        sigma reads 12 mV or less about one time in four. An optimiser on the sign-off seeds would
@@ -125,14 +133,16 @@ concerns is not built yet, the last column names that part and the test that it 
        after ``reset``, and in the project's own Monte Carlo a ``reset`` draws a new mismatch
        sample. Each step would then see other thresholds, and the measured sigma would be too low.
      - high
-     - Held in part. A probe of one nfet_01v8 with the kit's mismatch showed that ``alterparam``
-       moves nothing until ``reset``. With ``.option seed`` in the deck, as signoff and
-       ``parma.sim`` write it, every ``reset`` drew the same sample again; without it, every
-       ``reset`` drew a new one. The offset bench will step the input with ``alter`` on the
-       source values and never call ``reset`` within a sample, so that neither depends on the
-       seed option.
-     - Comes with the offset bench. Its test applies one input early in the ramp and again late in
-       it, and requires the same threshold for every device both times.
+     - Held. A probe of one nfet_01v8 with the kit's mismatch showed that ``alterparam`` moves
+       nothing until ``reset``. With ``.option seed`` in the deck, as signoff and ``parma.sim``
+       write it, every ``reset`` drew the same sample again, and without it every ``reset`` drew
+       a new one. The offset bench steps the input with ``alter`` on the source values and never
+       calls ``reset``. The Monte Carlo of ``parma fit`` draws its samples by ``reset`` in a deck
+       without ``.option seed``, seeded by ``setseed``, because ``set rndseed`` left ngspice 45
+       unseeded and two runs then drew different samples.
+     - ``tests/test_offset.py`` prints the threshold shift of every device of a mismatch sample
+       after each step of the ramp, and requires each to stay the same from the first step to the
+       last and the shifts of the devices to differ from one another.
    * - S2
      - On a continuous dummy, A, B, B, A, dummy strip, qa takes the two end drains and qb one shared
        drain. The unequal load gives a fixed offset that the sigma rows do not see, and mirrored

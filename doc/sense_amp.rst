@@ -189,6 +189,16 @@ the falling edge the charge it drew on the rising edge.
    * - Bench
      - Stimulus
      - Figures
+   * - ``offset``
+     - One mismatch sample a run. BLB at VDD − 25 mV and BL above it by a split, stepped up from
+       −160 mV in 8 mV steps until OUT goes high, then in 0.25 mV steps up from the last low
+       coarse step until OUT goes high, and down again until it goes low. Each step runs two EN
+       cycles (2.5 ns high, 5 ns low), the first at the split of the step before, and sets the
+       source with ``alter``, so the sample's thresholds are kept. The offset is the mean of the
+       two fine trip points, each taken half a step inside the pair of splits around it, and the
+       hysteresis is their difference. A split outside ±160 mV, or an output that has not decided
+       at the end of a step, prints no offset, and the run fails.
+     - ``offset_mv``, ``hysteresis_mv``, ``offset_steps``
    * - ``delay``
      - BL at VDD and BLB at VDD − 50 mV for the first EN pulse, then the reverse for the second.
        The bitlines change while EN is low. The delay is taken from EN at VDD/2 to the rising
@@ -208,8 +218,17 @@ the falling edge the charge it drew on the rising edge.
 
 The ``balance`` figure shows a systematic offset, such as one from unequal loads on the latch
 nodes, which the sigma rows cannot see. The row ``balance`` of the project's own configuration holds it within ±6.6 mV, which is what the 36 mV of ``offset_3sigma`` leaves after three times the optimiser's sigma target of 9.8 mV. A
-trip point outside ±40 mV prints no figure, and the run fails. The offset, kickback and pattern
-benches come with later parts of the project.
+trip point outside ±40 mV prints no figure, and the run fails. The kickback and pattern benches
+come with later parts of the project.
+
+The offset bench runs every transient with reltol = 3e-5 and steps of at most 100 ps. With the
+default reltol of 1e-3 the truncation error allowed on the latch nodes moved single trip points by
+up to 3.5 mV, and 20 ps steps at that reltol by up to 1.75 mV. With the chosen settings, 18 runs
+of the extracted netlist (four mismatch samples at five corners) gave 17 trip points equal to
+those of runs at 2 ps steps and a reltol of 1e-4 or 1e-5, and one 0.25 mV off. If the previous decision is remembered more strongly than one
+coarse step covers, the first fine step is already high, and the fine ramp starts again one
+coarse step lower. ``tests/test_offset.py`` holds that path on a behavioural stand-in with a known
+trip point and memory (``tests/cases/hysteretic_latch.spice``).
 
 Corners
 -------

@@ -27,6 +27,38 @@ def _area(args):
         print(f"{name}: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
 
 
+def _fit(args):
+    from parma import fit
+    first_seed = fit.FIRST_SEED if args.first_seed is None else args.first_seed
+    result = fit.fit(samples=args.samples, first_seed=first_seed, workers=args.workers, runs=args.runs)
+    workers = f" --workers {args.workers}" if args.workers is not None else ""
+    command = f"parma fit --samples {args.samples} --first-seed {first_seed}{workers}"
+    paths = fit.write(result, command, args.run_name or command, args.model, args.doc)
+    for kind, device in result.devices.items():
+        print(f"{kind}: A_VT {device.vt.coefficient * 1000:.3f} mV um (pure law {device.vt_pure.coefficient * 1000:.3f}), "
+              f"A_beta {device.beta.coefficient * 100:.4f} % um")
+    print(f"wrote {', '.join(str(path) for path in paths)}")
+
+
+def _mc(args):
+    import time
+    from parma import montecarlo
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    start = time.monotonic()
+    limits = montecarlo.LIMITS if args.limits is None else args.limits
+    result = montecarlo.run(args.netlist, corners, args.samples, args.first_seed, args.workers, args.runs, limits)
+    command = (f"parma mc --netlist {args.netlist} --corners {','.join(corners)} --samples {args.samples} "
+               f"--first-seed {args.first_seed}")
+    for option, value in (("--workers", args.workers), ("--limits", args.limits)):
+        if value is not None:
+            command += f" {option} {value}"
+    paths = montecarlo.write(result, command, args.run_name or command, args.doc)
+    for line in montecarlo.summary(result):
+        print(line)
+    print(f"{len(corners) * args.samples} runs in {time.monotonic() - start:.0f} s")
+    print(f"wrote {', '.join(str(path) for path in paths)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="parma", description="Sizes and proves a sense amplifier on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,6 +77,28 @@ def main(argv=None):
     area = commands.add_parser("area", help="print the layout's bounding box without drawing it")
     area.add_argument("--design", default="designs/sense_amp.toml")
     area.set_defaults(run=_area)
+
+    fit = commands.add_parser("fit", help="fit the pair mismatch coefficients to Monte Carlo runs of the kit")
+    fit.add_argument("--samples", type=int, default=500, help="Monte Carlo samples of each size")
+    fit.add_argument("--first-seed", type=int, help="seed of the first size, counted up for the others (default 101)")
+    fit.add_argument("--workers", type=int, help="ngspice runs at a time (default: the CPU count)")
+    fit.add_argument("--model", default="models/mismatch.toml")
+    fit.add_argument("--doc", default="doc/mismatch.rst", help="page of the fit, with its plot beside it as PNG")
+    fit.add_argument("--runs", default="build/fit", help="folder for the run folder of each size")
+    fit.add_argument("--run-name", help="how the page names the run (default: the command)")
+    fit.set_defaults(run=_fit)
+
+    mc = commands.add_parser("mc", help="offset statistics from one ngspice run for each mismatch sample")
+    mc.add_argument("--netlist", default="build/extracted/sense_amp.spice", help="netlist of the cell")
+    mc.add_argument("--corners", default="tt_1v62,tt_1v98", help="comma-separated corner names")
+    mc.add_argument("--samples", type=int, default=500, help="mismatch samples at each corner")
+    mc.add_argument("--first-seed", type=int, default=1001, help="seed of the first sample, counted up for the others")
+    mc.add_argument("--workers", type=int, help="ngspice runs at a time (default: the CPU count)")
+    mc.add_argument("--doc", default="doc/montecarlo.rst", help="page of the results, with its histogram beside it as PNG")
+    mc.add_argument("--limits", help="limits file of the offset rows (default signoff/sense_amp.limits.toml)")
+    mc.add_argument("--runs", default="build/mc", help="folder for the run folder of each sample")
+    mc.add_argument("--run-name", help="how the page names the run (default: the command)")
+    mc.set_defaults(run=_mc)
 
     args = parser.parse_args(argv)
     try:

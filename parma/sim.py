@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "sim"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT_S = 600
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 
 # the files of the kit's own `.lib PROCESS` section, in its order
 KIT_FILES = (
@@ -101,7 +102,11 @@ def header(corner, mismatch=False, seed=1):
         ".param mismatch_factor=1",
     ]
     lines += [f".include {path}" for path in files]
-    lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    # with .option seed every reset draws the same mismatch sample again, so a Monte Carlo
+    # loop over reset passes seed=None and seeds the generator in its control block
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -154,8 +159,10 @@ def run(bench, cells, corner, expect=(), *, name="bench", folder=None, mismatch=
     for stale in (log, console, path.with_suffix(".raw")):
         stale.unlink(missing_ok=True)
     path.write_text(text)
-    # ngspice otherwise runs two OpenMP threads in the device loads
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice otherwise runs two OpenMP threads in the device loads. Its BSIM4 parameter check
+    # clamps the kit's A2 of 1.0885 to 1 at ff, which moved some trip points by 0.25 mV against
+    # signoff, which turns the check off; so the check is off here too.
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     NGspiceSimulator.set_compatibility_mode("hsa")
     try:

@@ -1,0 +1,122 @@
+.. written by `parma mc`; do not edit
+
+Offset Monte Carlo
+==================
+
+The input-referred offset of the sense amplifier is the bitline split BL − BLB above which
+OUT goes high. Its spread over the kit's mismatch is measured here with more samples than
+the sign-off rows use, so that the sigma is known closely enough to judge the margin of those
+rows. 500 samples were run at each corner (tt_1v62, tt_1v98).
+
+Method
+------
+
+Every sample is one ngspice run of ``benches/offset.sp``, the bench that sign-off runs, on
+the netlist that ``signoff extract signoff/sense_amp.toml`` extracts from the layout (``build/extracted/sense_amp.spice``). ``make mc`` builds the layout and extracts it before the run, so the netlist is that of the commit named below. The kit's mismatch is switched on (MC_MM_SWITCH = 1) and
+``.option seed`` is set to the seed of the sample, so the run keeps one mismatch sample over
+the whole ramp. The seeds are 1001 to 1500 at every corner.
+Sign-off draws seeds 1 to 40 for its rows, so none of these samples is one that judges them.
+Each run uses one thread and has its own folder ``build/mc/CORNER/SEED``. A sample that
+fails or prints no offset fails the whole run, and nothing is written.
+
+The sigma is the sample standard deviation with n − 1 in the denominator. Its 95% confidence
+bounds are σ·sqrt((n − 1)/χ²) with the chi-square quantiles at 0.975 and 0.025 for n − 1
+degrees of freedom, and those of the mean are mean ± t·σ/sqrt(n) with Student's t at 0.975
+for n − 1 degrees of freedom.
+
+Results
+-------
+
+The figures of this page come from ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit ea55318 with uncommitted changes, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+
+.. list-table:: Offset over the mismatch samples (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean
+     - Mean, 95% bounds
+     - σ
+     - σ, 95% bounds
+     - Mean ± 3σ
+     - Least to greatest
+   * - tt_1v62
+     - 500
+     - -0.08
+     - -1.24 to +1.08
+     - 13.20
+     - 12.43 to 14.08
+     - -39.68 to +39.53
+     - -37.62 to +43.38
+   * - tt_1v98
+     - 500
+     - -0.34
+     - -1.59 to +0.90
+     - 14.16
+     - 13.34 to 15.10
+     - -42.83 to +42.14
+     - -41.12 to +45.12
+
+.. figure:: montecarlo.png
+
+   Offset of every sample at each corner, with the mean, mean ± 3σ and the limits of the
+   3-sigma row. Made by ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit ea55318 with uncommitted changes, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+
+The limits are read from ``signoff/sense_amp.limits.toml``. A sigma row is taken to hold when the upper 95%
+bound of σ is at most its maximum (design review R10), and a 3-sigma row when mean − 3σ and
+mean + 3σ lie within its limits. A stretch row is printed by sign-off and gates nothing.
+
+.. list-table:: Offset against the limits (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Limit
+     - Figure
+     - Holds
+   * - tt_1v62
+     - ``offset_sigma``
+     - σ at most 12
+     - upper bound of σ 14.08
+     - no
+   * - tt_1v62
+     - ``offset_3sigma`` (stretch)
+     - -36 to +36
+     - mean ± 3σ -39.68 to +39.53
+     - no
+   * - tt_1v98
+     - ``offset_sigma``
+     - σ at most 12
+     - upper bound of σ 15.10
+     - no
+   * - tt_1v98
+     - ``offset_3sigma`` (stretch)
+     - -36 to +36
+     - mean ± 3σ -42.83 to +42.14
+     - no
+
+Cost
+----
+
+The CPU time of a run is that of its ngspice process, loading of the models included, as the
+operating system accounts it for the finished child process. The CI budget allows 5 s of a
+core for each offset run on the extracted netlist (design review R9).
+
+.. list-table:: Cost of an offset run
+   :header-rows: 1
+
+   * - Corner
+     - CPU time, mean (s)
+     - CPU time, greatest (s)
+     - Ramp steps, mean
+     - Ramp steps, greatest
+   * - tt_1v62
+     - 2.43
+     - 3.98
+     - 41.1
+     - 60
+   * - tt_1v98
+     - 2.40
+     - 3.95
+     - 40.1
+     - 57

@@ -1,0 +1,71 @@
+import re
+
+import pytest
+
+from netlist_edits import with_gate_offset
+from parma import sim
+
+BENCH = sim.ROOT / "benches" / "offset.sp"
+CELL = sim.ROOT / "cells" / "sense_amp.spice"
+CASES = sim.ROOT / "tests" / "cases"
+CORNER = "tt_1v62"
+
+
+def offset(cells, folder, **options):
+    return sim.run(BENCH.read_text(), cells, CORNER, name="offset", folder=folder, **options)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("volts", [0.010, -0.010])
+def test_gate_source_is_offset(volts, tmp_path):
+    # mismatch off; the BL gate sits `volts` below BL, so BL must be that much higher for OUT
+    result = offset(with_gate_offset(CELL.read_text(), volts), tmp_path)
+    assert result["offset_mv"] == pytest.approx(volts * 1e3, abs=0.5)
+    assert 0 <= result["hysteresis_mv"] <= 0.25
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("volts", [0.155, -0.155])
+def test_trip_point_inside_range(volts, tmp_path):
+    result = offset(with_gate_offset(CELL.read_text(), volts), tmp_path)
+    assert result["offset_mv"] == pytest.approx(volts * 1e3, abs=0.5)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("volts, says", [(0.165, "does not go high up to a split of \\+160 mV"),
+                                         (-0.165, "already high at a split of -160 mV")])
+def test_trip_point_past_range_prints_nothing(volts, says, tmp_path):
+    result = offset(with_gate_offset(CELL.read_text(), volts), tmp_path)
+    assert "offset_mv" not in result
+    assert re.search(f"offset: .*{says}", result.log.read_text())
+
+
+@pytest.mark.ngspice
+def test_memory_restarts_fine_ramp(tmp_path):
+    # the stand-in's trip points and its two restarts are worked out in its header
+    result = offset((CASES / "hysteretic_latch.spice").read_text(), tmp_path)
+    assert result["offset_mv"] == pytest.approx(20.125, abs=0.01)
+    assert result["hysteresis_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["offset_steps"] == 80
+
+
+@pytest.mark.ngspice
+def test_sample_kept_over_ramp(tmp_path):
+    # every device's threshold shift is printed after each step of a mismatch sample, and must
+    # not change from the first step to the last
+    cells = CELL.read_text()
+    devices = re.findall(r"^X(\S+) \S+ \S+ \S+ \S+ (\S+) ", cells, flags=re.MULTILINE)
+    probes = "\n".join(f"  let shift_{name.lower()} = @m.xdut.x{name.lower()}.m{model}[delvto]\n"
+                       f"  print shift_{name.lower()}" for name, model in devices)
+    bench = BENCH.read_text().replace("  destroy all\n", f"{probes}\n  destroy all\n", 1)
+    assert bench != BENCH.read_text()
+
+    result = sim.run(bench, cells, CORNER, expect=("offset_mv",), name="offset", folder=tmp_path,
+                     mismatch=True, seed=7)
+    steps = int(result["offset_steps"])
+    assert steps > 20
+    shifts = {name: result.all(f"shift_{name.lower()}") for name, _ in devices}
+    for name, values in shifts.items():
+        assert len(values) == steps, name
+        assert len(set(values)) == 1, f"{name} changed its threshold shift during the ramp"
+    assert len({values[0] for values in shifts.values()}) == len(devices), "mismatch is not on"
