@@ -345,11 +345,35 @@ Results
      - +13.2 %
      - -1.00
 
+The fitted model is held against Monte Carlo runs of pairs that were not fitted, with
+seeds of their own: a single NMOS finger of the smallest size, where F is largest, and
+two NMOS devices of two fingers each, whose four instances draw their thresholds
+independently.
+
+.. list-table:: Model against pairs outside the fit
+   :header-rows: 1
+
+   * - Pair
+     - Seed
+     - σ(ΔVT) (mV)
+     - Model (mV)
+     - Residual
+   * - nmos 0.42/0.15 um
+     - 116
+     - 74.54
+     - 72.29
+     - +3.1 %
+   * - nmos 1.1/0.35 um, 2 fingers
+     - 117
+     - 7.67
+     - 7.96
+     - -3.7 %
+
 .. figure:: mismatch.png
 
    Sigma of the pair differences against 1/sqrt(W·L), with the fitted lines. For the NMOS
    threshold the crosses are the model with F at each size.
-   Made by ``make fit``, 500 samples a size, seeds 101 to 115, git commit ea55318 with uncommitted changes.
+   Made by ``make fit``, 500 samples a size, seeds 101 to 117, git commit ce6214f.
 
 The current factors of the kit's continuous models do not vary, so A_β was expected near
 zero. What the fit finds is the change of slope that the line fit reads from each threshold

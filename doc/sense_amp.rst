@@ -320,6 +320,64 @@ Magic, LVS and extraction pass in the same run. In its extracted netlist the wir
 ``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the common source ``s`` carries
 6.24 fF.
 
+The offset rows were judged in the sign-off run of ``.ci/run`` on commit ce6214f in a clean
+clone, on two cores, with 40 mismatch samples (seeds 1 to 40) at each corner on the extracted
+netlist. The limit of both sigma rows is 12 mV, and the stretch row ``offset_3sigma`` asks for the
+mean ± 3σ within ±36 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - σ (mV)
+     - Mean (mV)
+     - Mean ± 3σ (mV)
+   * - ``tt_1v62``
+     - ``offset_sigma``
+     - 13.39
+     - +2.17
+     - −38.0 to +42.3
+   * - ``tt_1v98``
+     - ``offset_sigma``
+     - 14.29
+     - +2.06
+     - −40.8 to +44.9
+   * - ``ss_1v62``
+     - ``offset_sigma_extremes``
+     - 13.10
+     - +0.92
+     - −38.4 to +40.2
+   * - ``ss_1v98``
+     - ``offset_sigma_extremes``
+     - 13.82
+     - +2.08
+     - −39.4 to +43.6
+   * - ``ff_1v62``
+     - ``offset_sigma_extremes``
+     - 13.92
+     - +2.23
+     - −39.5 to +44.0
+   * - ``ff_1v98``
+     - ``offset_sigma_extremes``
+     - 14.73
+     - +1.97
+     - −42.2 to +46.2
+
+Both sigma rows are missed at every corner and stand on ``signoff/pending``. ``make mc`` gives
+13.2 mV at tt_1v62 and 14.2 mV at tt_1v98 from 500 samples, with a mean within ±0.4 mV of zero
+(``doc/montecarlo.rst``), so the hand sizing misses the row by about 10% to 18%, and the mean of
++2 mV in the 40 sign-off samples is a sampling effect.
+
+The same 240 runs were repeated on commit ce6214f through ``parma mc --corners
+tt_1v62,tt_1v98,ss_1v62,ss_1v98,ff_1v62,ff_1v98 --samples 40 --first-seed 1 --workers 6`` on the
+netlist that ``signoff extract`` wrote, and every sample gave the same offset as in sign-off. In a
+first repeat, before ``parma.sim`` turned off ngspice's BSIM4 parameter check as signoff does, 6 of
+the 40 samples at each ff corner differed by up to 0.25 mV, because the check clamped the kit's A2
+there. In the repeat on ce6214f an offset run cost 2.5 s to 2.6 s of a core on average and at most 4.1 s,
+against the 5 s allowed, with six runs at a time on eight cores. The ramp took 40 steps on average
+and at most 58. The 1000 runs of ``make mc`` cost at most 4.0 s each.
+
 The delay bench takes its first decision (``delay_pos``) after a precharge that has settled
 completely, as after an idle period, and its second after 5 ns of precharge. The first is the
 slower of the two in the schematic as well, so the difference is one of history, not of sign.
