@@ -27,8 +27,8 @@ concerns is not built yet, the last column names that part and the test that it 
        finger widths, and every finger is its own instance in the schematic.
      - ``parma fit`` (``make fit``) holds the fitted model against 500-sample Monte Carlo runs of a
        0.42/0.15 µm NMOS pair and of two NMOS devices of two 1.1/0.35 µm fingers each, on seeds
-       that the fit does not use, and gives the residuals in ``doc/mismatch.rst`` (+1.7% and
-       +0.8% in a first run of this check). ``tests/test_mismatch.py`` repeats both with 200
+       that the fit does not use, and gives the residuals in ``doc/mismatch.rst`` (+3.1% and
+       −3.7% in ``make fit`` on commit ce6214f). ``tests/test_mismatch.py`` repeats both with 200
        samples within 15%, and ``tests/test_fit.py`` holds the fitted A_VT of each device within
        15% of the kit's constant. One instance for each finger, with no ``m=``, is held by
        ``tests/test_netlist.py``.

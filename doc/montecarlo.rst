@@ -27,7 +27,7 @@ for n − 1 degrees of freedom.
 Results
 -------
 
-The figures of this page come from ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 5``), git commit ce6214f with uncommitted changes, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+The figures of this page come from ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit be392e8, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
 
 .. list-table:: Offset over the mismatch samples (mV)
    :header-rows: 1
@@ -60,7 +60,7 @@ The figures of this page come from ``make mc`` (``parma mc --netlist build/extra
 .. figure:: montecarlo.png
 
    Offset of every sample at each corner, with the mean, mean ± 3σ and the limits of the
-   3-sigma row. Made by ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 5``), git commit ce6214f with uncommitted changes, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+   3-sigma row. Made by ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit be392e8, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
 
 The limits are read from ``signoff/sense_amp.limits.toml``. A sigma row is taken to hold when the upper 95%
 bound of σ is at most its maximum (design review R10), and a 3-sigma row when mean − 3σ and
@@ -111,12 +111,12 @@ core for each offset run on the extracted netlist (design review R9).
      - Ramp steps, mean
      - Ramp steps, greatest
    * - tt_1v62
-     - 2.55
-     - 4.04
+     - 2.37
+     - 3.75
      - 41.1
      - 60
    * - tt_1v98
-     - 2.49
-     - 3.92
+     - 2.31
+     - 3.89
      - 40.1
      - 57
