@@ -668,18 +668,8 @@ def write(result, command, run_name, model=MODEL, doc=DOC):
     plot = doc.with_suffix(".png")
     revision = report.commit()
     made_by = provenance(result, run_name, revision)
-    texts = ((model, render_model(result, command, made_by, revision)),
-             (doc, render_doc(result, provenance(result, run_name, revision, literal=True), plot.name)))
-    staged = []
-    try:
-        for path, text in texts:
-            staged.append((report.temporary(path), path))
-            staged[-1][0].write_text(text, encoding="utf-8")
-        staged.append((report.temporary(plot), plot))
-        render_plot(result, made_by, staged[-1][0])
-        for temporary, path in staged:
-            os.replace(temporary, path)
-    finally:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-    return model, doc, plot
+    model_text = render_model(result, command, made_by, revision)
+    doc_text = render_doc(result, provenance(result, run_name, revision, literal=True), plot.name)
+    return report.write_together([(model, lambda path: path.write_text(model_text, encoding="utf-8")),
+                                  (doc, lambda path: path.write_text(doc_text, encoding="utf-8")),
+                                  (plot, lambda path: render_plot(result, made_by, path))])

@@ -533,16 +533,7 @@ def write(result, command, run_name, doc=DOC):
     doc = Path(doc)
     plot = doc.with_suffix(".png")
     revision = report.commit()
-    staged = []
-    try:
-        staged.append((report.temporary(doc), doc))
-        staged[-1][0].write_text(render_doc(result, provenance(result, command, run_name, revision, literal=True),
-                                            plot.name), encoding="utf-8")
-        staged.append((report.temporary(plot), plot))
-        render_plot(result, provenance(result, command, run_name, revision), staged[-1][0])
-        for temporary, path in staged:
-            os.replace(temporary, path)
-    finally:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-    return doc, plot
+    doc_text = render_doc(result, provenance(result, command, run_name, revision, literal=True), plot.name)
+    made_by = provenance(result, command, run_name, revision)
+    return report.write_together([(doc, lambda path: path.write_text(doc_text, encoding="utf-8")),
+                                  (plot, lambda path: render_plot(result, made_by, path))])

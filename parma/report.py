@@ -38,3 +38,20 @@ def temporary(path):
     os.close(handle)
     os.chmod(name, 0o644)
     return Path(name)
+
+
+def write_together(files):
+    """Writes each (path, fill) pair through a temporary file beside its path, where fill(temporary)
+    writes the content, and renames them only when every one is complete."""
+    staged = []
+    try:
+        for path, fill in files:
+            path = Path(path)
+            staged.append((temporary(path), path))
+            fill(staged[-1][0])
+        for staging, path in staged:
+            os.replace(staging, path)
+    finally:
+        for staging, _ in staged:
+            staging.unlink(missing_ok=True)
+    return tuple(path for _, path in staged)

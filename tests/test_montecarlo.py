@@ -64,6 +64,31 @@ def test_greatest_cpu_in_both_orders(order):
     assert (corner.offset.least, corner.offset.greatest) == (-4.0, 6.0)
 
 
+def corner_with_sigma(sigma, mean=0.0):
+    # 20 samples at mean + a and 20 at mean - a have exactly this sample sigma
+    spread = sigma * math.sqrt(39 / 40)
+    offsets = [mean + spread] * 20 + [mean - spread] * 20
+    samples = tuple(montecarlo.Sample("tt_1v62", index, 1001 + index, offset, 0.0, 40, 2.0, Path("log"))
+                    for index, offset in enumerate(offsets))
+    return montecarlo.CornerResult("tt_1v62", samples, montecarlo.read_limits(["tt_1v62"])["tt_1v62"])
+
+
+@pytest.mark.parametrize("margin, holds", [(-0.01, True), (0.01, False)])
+def test_sigma_row_just_inside_and_past(margin, holds):
+    # the row holds while the upper 95% bound of sigma is at most 12 mV; for 40 samples that
+    # bound is 1.28404 times sigma (chi-square quantile 23.6543 at 0.025)
+    corner = corner_with_sigma((12 + margin) / math.sqrt(39 / CHI2_39[0]))
+    assert corner.offset.sigma_bounds[1] == pytest.approx(12 + margin, abs=1e-3)
+    assert corner.holds()[0] is holds
+
+
+@pytest.mark.parametrize("mean, holds", [(5.95, True), (6.05, False), (-5.95, True), (-6.05, False)])
+def test_three_sigma_row_just_inside_and_past(mean, holds):
+    # sigma 10 mV puts mean + 3 sigma at 30 mV, so a mean of 6 mV reaches the 36 mV limit
+    corner = corner_with_sigma(10.0, mean)
+    assert corner.holds()[1] is holds
+
+
 @pytest.mark.parametrize("values", [[], [2.5]])
 def test_too_few_refused(values):
     with pytest.raises(MonteCarloError, match=f"has {len(values)} values, and a sigma needs at least 2"):
