@@ -5,7 +5,7 @@ INSTALLED = $(VENV)/installed
 CELL ?= sense_amp
 DESIGN ?= designs/$(CELL).toml
 
-.PHONY: design test venv netlist layout signoff built clean fit mc
+.PHONY: design test venv netlist layout signoff built clean fit mc agreement
 
 # the main job on the default specification
 design: netlist layout signoff
@@ -44,6 +44,11 @@ fit: $(INSTALLED)
 mc: built
 	signoff extract signoff/$(CELL).toml
 	$(PARMA) mc --netlist build/extracted/$(CELL).spice --samples 500 --run-name 'make mc' $(if $(WORKERS),--workers $(WORKERS))
+
+# offset equations against ngspice on the hand sizing and the reference sizing; the exit status
+# is 1 when a sizing misses the agreement target, after the page is written
+agreement: $(INSTALLED)
+	$(PARMA) agreement --doc doc/agreement.rst --run-name 'make agreement' $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

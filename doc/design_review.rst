@@ -71,8 +71,10 @@ concerns is not built yet, the last column names that part and the test that it 
      - high
      - The current factor is changed by a current-controlled current source across each device that
        adds ±4% of its own channel current. W, the model bin and the capacitances stay as drawn.
-     - Comes with the equation study (``parma agreement``). A case in ``tests/cases/`` with every
-       device at 0.42/0.15 µm must finish with no ngspice error and print every pair.
+     - ``tests/test_agreement.py`` runs ``parma agreement`` on ``tests/cases/all_minimum.toml``
+       (every device at 0.42/0.15 µm) at tt_1v62. Every point decides with no ngspice error, and
+       every pair is printed. The same file shows that the current source adds exactly 4% of a
+       finger's current at DC, on an NMOS and a PMOS finger.
    * - R6
      - When the input pair and the latch NMOS pair have the same W/L, the 8% perturbation is the
        same on both, and exchanging them in the offset code changes no prediction. The present hand
@@ -80,8 +82,12 @@ concerns is not built yet, the last column names that part and the test that it 
      - medium
      - The study also runs a fixed reference sizing whose input pair has at least four times the
        current factor of the latch pair, with equation (17) checked by hand at one point.
-     - Comes with the equation study. The beta-swap patch on a copy must make ``parma agreement``
-       exit non-zero.
+     - ``tests/cases/reference_latch.toml`` is in every run of the study, with an input pair of
+       about four times the current factor of its latch NMOS pair (see ``doc/agreement.rst``), and
+       ``tests/test_equations.py`` checks equation (17) at one of its points by hand. With
+       ``tests/faults/beta_swap.patch`` applied to a copy, three cases of that file fail. The
+       study itself cannot catch the patch, because it already exits 1 on the clean reference
+       sizing (below its 80% target), so the fault is a listed miss on ``signoff/pending``.
    * - R7
      - An ideal source on EN takes back on the falling edge the charge it gave on the rising edge,
        so the energy bench lost the EN load. A 2 µm tail and the precharge gates put about 5 fF on

@@ -59,6 +59,24 @@ def _mc(args):
     print(f"wrote {', '.join(str(path) for path in paths)}")
 
 
+def _agreement(args):
+    import time
+    from parma import agreement
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    designs = args.design or [str(path.relative_to(agreement.ROOT)) for path in agreement.DESIGNS]
+    start = time.monotonic()
+    sizings = agreement.study(designs, corners, agreement.COMMON_MODES, args.workers, args.runs)
+    for line in agreement.summary(sizings):
+        print(line)
+    print(f"{sum(len(sizing.points) for sizing in sizings)} points in {time.monotonic() - start:.0f} s")
+    if args.doc:
+        command = f"parma agreement {' '.join(f'--design {path}' for path in designs)} --corners {','.join(corners)}"
+        paths = agreement.write(sizings, command, args.run_name or command, args.doc)
+        print(f"wrote {', '.join(str(path) for path in paths)}")
+    # a shortfall is an unmet figure, which the exit status reports
+    return 0 if all(sizing.meets for sizing in sizings) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="parma", description="Sizes and proves a sense amplifier on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -100,13 +118,23 @@ def main(argv=None):
     mc.add_argument("--run-name", help="how the page names the run (default: the command)")
     mc.set_defaults(run=_mc)
 
+    study = commands.add_parser("agreement", help="hold the offset equations against ngspice, pair by pair")
+    study.add_argument("--design", action="append", help="a sizing, given once for each (default: "
+                       "designs/sense_amp.toml and tests/cases/reference_latch.toml)")
+    study.add_argument("--corners", default="tt_1v62,tt_1v98", help="comma-separated corner names")
+    study.add_argument("--workers", type=int, help="ngspice runs at a time (default: the CPU count)")
+    study.add_argument("--runs", default="build/agreement", help="folder for the run folder of each point")
+    study.add_argument("--doc", help="write the page of the study here, with its plot beside it as PNG")
+    study.add_argument("--run-name", help="how the page names the run (default: the command)")
+    study.set_defaults(run=_agreement)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except ParmaError as error:
         print(f"parma: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

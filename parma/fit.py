@@ -294,9 +294,15 @@ def gate_window(size, folder):
     result = sim.run(nominal_bench(size), "", CORNER, name=f"nominal {size}", folder=folder, seed=None,
                      timeout=None)
     gates, current = read_nominal(result.log.read_text(errors="replace"), f"nominal {size} (log {result.log})")
+    return steepest_window(gates, current, VDS)
+
+
+def steepest_window(gates, current, top):
+    """GATE_POINTS gate voltages GATE_STEP apart, centred where sqrt(Id) rises fastest and kept
+    between the first swept gate voltage and top."""
     steepest = gates[np.argmax(np.gradient(np.sqrt(current), gates))]
     half = GATE_STEP * (GATE_POINTS - 1) / 2
-    centre = min(max(round(float(steepest), 2), gates[0] + half), VDS - half)
+    centre = min(max(round(float(steepest), 2), gates[0] + half), top - half)
     return tuple(round(centre + GATE_STEP * (index - (GATE_POINTS - 1) / 2), 4) for index in range(GATE_POINTS))
 
 

@@ -1,4 +1,5 @@
-# every device at the kit's least size, 0.42/0.15 um and one finger: the smallest box the placer can draw
+# Every device at the kit's least size (0.42/0.15 um, one finger). This is the smallest box the
+# placer can draw, and the weakest sizing on which the agreement study must still decide.
 
 cell = "sense_amp"
 origin = "test case"

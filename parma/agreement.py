@@ -1,0 +1,905 @@
+import math
+import multiprocessing
+import os
+import re
+import sys
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from parma import design as design_module
+from parma import equations, netlist, report, sim
+from parma.errors import ParmaError, SimError
+from parma.fit import FitError, square_law, steepest_window
+
+ROOT = sim.ROOT
+RUNS = ROOT / "build" / "agreement"
+DOC = ROOT / "doc" / "agreement.rst"
+DESIGNS = (ROOT / "designs" / "sense_amp.toml", ROOT / "tests" / "cases" / "reference_latch.toml")
+
+CORNERS = ("tt_1v62", "tt_1v98")
+COMMON_MODES = (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0)
+MISMATCH = 0.08
+TOLERANCE = 0.30
+TARGET = 0.80
+
+# the trip point is bisected over +-RANGE_V in STEPS halvings, to 0.098 mV
+RANGE_V = 0.8
+STEPS = 14
+EN_START_S = 50e-12
+EN_EDGE_S = 20e-12
+STOP_S = 1.2e-9
+LONG_STOP_S = 4e-9
+MAX_STEP_S = 5e-12
+
+PAIRS = ("input", "latch_n", "latch_p", "precharge")
+DEVICE = {"input": "input_{}", "latch_n": "latch_n{}", "latch_p": "latch_p{}", "precharge": "precharge_{}"}
+NMOS_PAIRS = ("input", "latch_n")
+
+
+@dataclass(frozen=True)
+class Term:
+    name: str
+    pair: str
+    kind: str
+    predicted: bool
+
+    @property
+    def label(self):
+        what = {"beta": "current factor", "vt": "threshold", "load": "load capacitance"}[self.kind]
+        pair = {"input": "input pair", "latch_n": "latch NMOS pair", "latch_p": "latch PMOS pair",
+                "precharge": "precharge pair", "load": "latch outputs"}[self.pair]
+        return f"{pair} {what}"
+
+
+TERMS = (
+    Term("input_beta", "input", "beta", True),
+    Term("input_vt", "input", "vt", True),
+    Term("latch_beta", "latch_n", "beta", True),
+    Term("latch_vt", "latch_n", "vt", True),
+    Term("load", "load", "load", True),
+    Term("latch_p_beta", "latch_p", "beta", False),
+    Term("latch_p_vt", "latch_p", "vt", False),
+    Term("precharge_beta", "precharge", "beta", False),
+    Term("precharge_vt", "precharge", "vt", False),
+)
+
+INSTANCE = re.compile(r"^X(input|latch_n|latch_p|precharge)_?([ab])_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+)( .*)?$")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+class AgreementError(ParmaError):
+    pass
+
+
+# instrumented netlist
+
+@dataclass(frozen=True)
+class Finger:
+    pair: str
+    side: str
+    index: int
+    model: str
+    drain: str
+
+    @property
+    def name(self):
+        return f"{self.pair}_{self.side}_{self.index}"
+
+    @property
+    def is_nmos(self):
+        return self.model == design_module.NMOS
+
+
+def instrument(cells):
+    """The cell's schematic at the top level, with a 0 V source in the drain of every finger of the
+    four matched pairs, a current-controlled current source across it that adds a share of its
+    own channel current, a source in series with the gate of each device, and a capacitor on each
+    latch output. Every added element is zero until the control block alters it."""
+    lines = cells.splitlines()
+    heads = [index for index, line in enumerate(lines) if SUBCKT.match(line)]
+    if len(heads) != 1:
+        raise AgreementError(f"the netlist holds {len(heads)} subcircuits, not the one cell")
+    ports = SUBCKT.match(lines[heads[0]])[2].split()
+    if [port.upper() for port in ports] != list(netlist.PORTS):
+        raise AgreementError(f"the cell's ports are {' '.join(ports)}, not {' '.join(netlist.PORTS)}")
+
+    body, fingers, gates = [], [], {}
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        match = INSTANCE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        pair, side, index, drain, gate, source, bulk, model, rest = match.groups()
+        finger = Finger(pair, side, int(index), model, drain)
+        fingers.append(finger)
+        if gates.setdefault((pair, side), gate) != gate:
+            raise AgreementError(f"the fingers of {pair}_{side} have their gates on {gates[(pair, side)]} and {gate}")
+        body += [f"X{finger.name} {finger.name}_d {pair}_{side}_g {source} {bulk} {model}{rest or ''}",
+                 f"Vsense_{finger.name} {drain} {finger.name}_d 0",
+                 f"Fbeta_{finger.name} {drain} {source} Vsense_{finger.name} 0"]
+    else:
+        raise AgreementError("the cell has no .ends line")
+
+    for pair in PAIRS:
+        for side in "ab":
+            if (pair, side) not in gates:
+                raise AgreementError(f"the netlist has no finger of {pair}_{side}")
+        counts = [sum(1 for finger in fingers if (finger.pair, finger.side) == (pair, side)) for side in "ab"]
+        if counts[0] != counts[1]:
+            raise AgreementError(f"{pair} has {counts[0]} fingers on side a and {counts[1]} on side b")
+        kinds = {finger.model for finger in fingers if finger.pair == pair}
+        if len(kinds) != 1:
+            raise AgreementError(f"the fingers of {pair} are of models {', '.join(sorted(kinds))}")
+
+    for (pair, side), gate in gates.items():
+        body.append(f"Vvt_{pair}_{side} {gate} {pair}_{side}_g 0")
+    body += ["Cload_a qa VSS 0", "Cload_b qb VSS 0"]
+    return "\n".join(body) + "\n", tuple(fingers)
+
+
+# deck
+
+def _one(fingers, pair):
+    return next(finger for finger in fingers if finger.pair == pair and finger.side == "a" and finger.index == 0)
+
+
+def _probe_name(pair):
+    return f"probe_{pair}"
+
+
+def _bsim(instance, model, parameter):
+    return f"@m.x{instance}.m{model}[{parameter}]"
+
+
+def _probes(design, fingers):
+    """One finger of each pair with source and body on its rail, the gate off and the drain on the
+    other rail."""
+    lines = ["Vpg pg 0 0"]
+    for pair in PAIRS:
+        device = design[DEVICE[pair].format("a")]
+        finger = _one(fingers, pair)
+        name = _probe_name(pair)
+        if finger.is_nmos:
+            lines += [f"Vprobe_{pair} {name}_d 0 {{vdd}}",
+                      f"X{name} {name}_d pg 0 0 {finger.model} w={device.w:g} l={device.l:g}"]
+        else:
+            lines += [f"Vprobe_{pair} {name}_d 0 0",
+                      f"X{name} {name}_d vdd vdd vdd {finger.model} w={device.w:g} l={device.l:g}"]
+    return lines
+
+
+def _set_term(term, fingers, sign):
+    """Alter commands that apply the term's mismatch (sign 1) or take it off (sign 0)."""
+    if term.kind == "load":
+        return [f"let value = {sign * MISMATCH / 2:g} * c_load", "alter @cload_a[capacitance] = $&value",
+                "let value = -value", "alter @cload_b[capacitance] = $&value"]
+    if term.kind == "vt":
+        # side a's threshold rises by 8% of the nominal one, so its gate is moved towards off
+        direction = 1 if _one(fingers, term.pair).is_nmos else -1
+        return [f"let value = {sign * direction * MISMATCH:g} * vt_{term.pair}",
+                f"alter vvt_{term.pair}_a dc = $&value"]
+    # side b gains and side a loses half of the current-factor difference
+    lines = []
+    for finger in fingers:
+        if finger.pair == term.pair:
+            share = MISMATCH / 2 * (1 if finger.side == "b" else -1) * sign
+            lines.append(f"alter @fbeta_{finger.name}[gain] = {share:g}")
+    return lines
+
+
+def _decision(stop):
+    return [
+        f"  tran {MAX_STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}",
+        "  let last = length(time) - 1",
+        "  let swing = v(out)[last] - v(outb)[last]",
+        "  set swing = \"$&swing\"",
+        "  destroy all",
+    ]
+
+
+def _bisection(name):
+    # a split near the trip point can take long to decide, so an undecided one is run again longer
+    return [
+        f"* trip point of {name}",
+        "let failed = 0",
+        f"let lo = {-RANGE_V}",
+        f"let hi = {RANGE_V}",
+        "let step = 0",
+        f"while step lt {STEPS}",
+        "  let split = (lo + hi) / 2",
+        "  let half = split / 2",
+        "  let minus = -split / 2",
+        "  alter vbl dc = $&half",
+        "  alter vblb dc = $&minus",
+        *_decision(STOP_S),
+        "  if abs($swing) lt $full",
+        *_decision(LONG_STOP_S),
+        "  end",
+        "  if abs($swing) lt $full",
+        f"    echo \"agreement: no decision for {name} at a split of $&split V\"",
+        "    let failed = 1",
+        "    break",
+        "  end",
+        "  if $swing gt 0",
+        "    let hi = split",
+        "  else",
+        "    let lo = split",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        "if failed eq 0",
+        f"  if hi ge {RANGE_V}",
+        f"    echo \"agreement: the trip point of {name} lies above {RANGE_V * 1e3:g} mV\"",
+        "    let failed = 1",
+        "  end",
+        f"  if lo le {-RANGE_V}",
+        f"    echo \"agreement: the trip point of {name} lies below {-RANGE_V * 1e3:g} mV\"",
+        "    let failed = 1",
+        "  end",
+        "end",
+        "if failed eq 0",
+        f"  let trip_{name}_mv = (lo + hi) / 2 * 1e3",
+        f"  print trip_{name}_mv",
+        "end",
+    ]
+
+
+def _saved(fingers):
+    side_a = [finger for finger in fingers if finger.pair == "latch_n" and finger.side == "a"]
+    series = [f"v({finger.drain})" for finger in fingers if finger.pair == "input"]
+    vectors = ["v(en)", "v(s)", "v(qa)", "v(qb)", "v(out)", "v(outb)", "v(bl)", "v(blb)", *series,
+               _bsim(_one(fingers, "input").name, _one(fingers, "input").model, "vth")]
+    vectors += [_bsim(finger.name, finger.model, "id") for finger in side_a]
+    return vectors
+
+
+def bench(design, cells, vdd, common_mode):
+    """The deck of one common-mode point: threshold and current-factor probes, the nominal transient
+    and a bisection of the trip point with no mismatch and with each term's mismatch."""
+    body, fingers = instrument(cells)
+    current = "+".join(_bsim(finger.name, finger.model, "id")
+                       for finger in fingers if finger.pair == "latch_n" and finger.side == "a")
+    lines = [
+        "* agreement point: one common mode, every pair's mismatch in turn",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Ven en 0 pulse(0 {{vdd}} {EN_START_S:g} {EN_EDGE_S:g} {EN_EDGE_S:g} 5n 10n)",
+        f"Vcm cm 0 {{vdd{common_mode:+g}}}",
+        "Vbl bl cm 0",
+        "Vblb blb cm 0",
+        "Cout out 0 10f",
+        "Coutb outb 0 10f",
+        *_probes(design, fingers),
+        body,
+        ".option reltol=3e-5",
+        "",
+        ".control",
+        "* thresholds of the probes, and their currents for the current factors",
+        "op",
+    ]
+    for pair in PAIRS:
+        finger = _one(fingers, pair)
+        lines += [f"let vt = abs({_bsim(_probe_name(pair), finger.model, 'vth')})", f"set vt_{pair} = \"$&vt\""]
+    lines += ["destroy all"]
+    for pair in PAIRS:
+        lines += [f"let vt_{pair} = $vt_{pair}", f"print vt_{pair}"]
+    lines += [
+        f"dc vpg 0.3 {vdd:g} 0.01",
+        "write probe.raw v(pg) " + " ".join(f"i(vprobe_{pair})" for pair in NMOS_PAIRS),
+        "destroy all",
+        "",
+        "* nominal transient; the output capacitance is the charge of the latch NMOS channel",
+        "* over the fall of qa while EN is settled high and the PMOS latch is still off",
+        "save " + " ".join([*_saved(fingers), "v(vdd)"]),
+        f"tran 1p {STOP_S:g} 0 1p",
+        "write nominal.raw " + " ".join(_saved(fingers)),
+        "let settled = 0.99 * v(vdd)[0]",
+        "let pmos_on = v(vdd)[0] - vt_latch_p",
+        "set settled = \"$&settled\"",
+        "set pmos_on = \"$&pmos_on\"",
+        "meas tran c_from when v(en)=$settled rise=1",
+        "meas tran c_to when v(qa)=$pmos_on fall=1",
+        "set c_from = \"$&c_from\"",
+        "set c_to = \"$&c_to\"",
+        f"let channel = {current}",
+        "meas tran c_charge integ channel from=$c_from to=$c_to",
+        "meas tran c_high find v(qa) at=$c_from",
+        "let c_load = c_charge / (c_high - pmos_on)",
+        "set c_load = \"$&c_load\"",
+        "destroy all",
+        "let c_load = $c_load",
+        "print c_load",
+        f"let full = {vdd / 2:g}",
+        "set full = \"$&full\"",
+    ]
+    for term in TERMS:
+        lines += ["", *[line for line in _set_term(term, fingers, 1)], *_bisection(term.name),
+                  *_set_term(term, fingers, 0)]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+# nominal figures
+
+@dataclass(frozen=True)
+class Nominal:
+    """Figures of the nominal transient and the probes at one common mode, in SI units."""
+    t_start: float
+    t_m: float
+    ka_tm: float
+    kb: float
+    c: float
+    beta_input: float
+    beta_latch: float
+    vt: dict
+
+    @property
+    def ka(self):
+        return self.ka_tm / (self.t_m - self.t_start) if self.t_m > self.t_start else 0.0
+
+    def latch(self):
+        return equations.Latch(self.ka_tm, self.kb, self.c, self.beta_input, self.beta_latch)
+
+
+def _trace(raw, name, where):
+    # spicelib wraps a device parameter's name in v() or i()
+    names = {trace.lower(): trace for trace in raw.get_trace_names()}
+    found = [names[key] for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})") if key in names]
+    if len(found) != 1:
+        raise AgreementError(f"{where}: the raw file has {'no' if not found else 'more than one'} vector {name}")
+    values = np.real(np.asarray(raw.get_trace(found[0]).get_wave(0), dtype=complex))
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise AgreementError(f"{where}: the vector {name} is empty or not finite")
+    return values
+
+
+def _raw(path):
+    if not path.is_file():
+        raise AgreementError(f"ngspice wrote no {path}")
+    try:
+        return RawRead(str(path), verbose=False)
+    except Exception as error:  # spicelib raises bare exceptions on a damaged file
+        raise AgreementError(f"{path} cannot be read: {error}") from None
+
+
+def current_factor(gates, current, top, nf):
+    """Current factor of nf fingers from the square-law line through the steepest five gate voltages."""
+    window = np.array(steepest_window(gates, current, top))
+    picked = np.interp(window, gates, current)
+    try:
+        _, beta = square_law(window, picked)
+    except FitError as error:
+        raise AgreementError(f"the current-factor probe: {error}") from None
+    return float(beta) * nf
+
+
+def _first(times, condition, after, what, where):
+    index = np.flatnonzero(condition & (times >= after))
+    if index.size == 0:
+        raise AgreementError(f"{where}: the nominal transient never reaches {what}")
+    return int(index[0])
+
+
+def nominal_figures(times, vs, va, vth_input, v_input, t_end):
+    """t_start, t_m, k_A t_m and k_B from the common source vs and the mean series node va.
+
+    The seed phase starts when the input pair turns on (V_I - V_S = V_T1) and ends when it enters
+    the triode region (V_A < V_I - V_T1). The regeneration phase of equations (10) and (11), in
+    which only the latch NMOS pair pulls the outputs, ends at t_end, when the PMOS latch turns on.
+    k_B is the mean slope of V_S over it."""
+    where = "nominal transient"
+    on = _first(times, v_input - vs - vth_input >= 0, 0.0, "an input pair that conducts", where)
+    triode = va < v_input - vth_input
+    m = on if triode[on] else _first(times, triode, times[on], "an input pair in the triode region", where)
+    if not times[m] < t_end:
+        raise AgreementError(f"{where}: the PMOS latch turns on at {t_end * 1e12:.1f} ps, before the seed "
+                             f"phase ends at {times[m] * 1e12:.1f} ps")
+    ka_tm = max(float(vs[on] - vs[m]), 0.0)
+    fall = float(vs[m] - np.interp(t_end, times, vs))
+    if fall <= 0:
+        raise AgreementError(f"{where}: the common source does not fall in the regeneration phase")
+    return float(times[on]), float(times[m]), ka_tm, fall / (t_end - float(times[m]))
+
+
+def output_capacitance(times, v_out, channel, start, stop):
+    """Charge of the latch NMOS channel over the fall of one output, over that fall, in F."""
+    if not start < stop:
+        raise AgreementError("the output falls below the PMOS latch's turn-on before EN has settled")
+    inside = (times >= start) & (times <= stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    current = np.interp(grid, times, channel)
+    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid)))
+    fall = float(np.interp(start, times, v_out) - np.interp(stop, times, v_out))
+    if fall <= 0 or charge <= 0:
+        raise AgreementError("the output does not fall while the latch NMOS conducts")
+    return charge / fall
+
+
+def read_nominal(folder, figures, fingers, design, vdd, common_mode):
+    where = f"nominal transient ({folder})"
+    probe = _raw(folder / "probe.raw")
+    gates = _trace(probe, "v(pg)", where)
+    betas = {pair: current_factor(gates, np.abs(_trace(probe, f"i(vprobe_{pair})", where)), vdd,
+                                  design[DEVICE[pair].format("a")].nf) for pair in NMOS_PAIRS}
+
+    raw = _raw(folder / "nominal.raw")
+    times = _trace(raw, "time", where)
+    if np.any(np.diff(times) <= 0):
+        raise AgreementError(f"{where}: the time axis does not rise")
+    vs = _trace(raw, "v(s)", where)
+    series = [finger.drain for finger in fingers if finger.pair == "input"]
+    va = np.mean([_trace(raw, f"v({name})", where) for name in series], axis=0)
+    input_finger = _one(fingers, "input")
+    vth = _trace(raw, _bsim(input_finger.name, input_finger.model, "vth"), where)
+    vt = {pair: figures[f"vt_{pair}"] for pair in PAIRS}
+    en = _trace(raw, "v(en)", where)
+    start = times[_first(times, en >= 0.99 * vdd, 0.0, "EN settled high", where)]
+    qa = _trace(raw, "v(qa)", where)
+    below = _first(times, qa <= vdd - vt["latch_p"], start, "the PMOS latch's turn-on", where)
+    stop = float(np.interp(vdd - vt["latch_p"], [qa[below], qa[below - 1]], [times[below], times[below - 1]]))
+    t_start, t_m, ka_tm, kb = nominal_figures(times, vs, va, vth, vdd + common_mode, stop)
+
+    channel = sum(_trace(raw, _bsim(finger.name, finger.model, "id"), where)
+                  for finger in fingers if finger.pair == "latch_n" and finger.side == "a")
+    c = output_capacitance(times, qa, channel, start, stop)
+    return Nominal(t_start, t_m, ka_tm, kb, c, betas["input"], betas["latch_n"], vt)
+
+
+# one point
+
+@dataclass(frozen=True)
+class Job:
+    design: Path
+    corner: str
+    common_mode: float
+    folder: Path
+
+    def __str__(self):
+        return f"{self.design.name} at {self.corner}, common mode VDD{self.common_mode * 1e3:+.0f} mV"
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    vdd: float
+    common_mode: float
+    nominal: Nominal
+    simulated: dict
+    in_window: bool
+    log: Path
+
+    @property
+    def common_mode_v(self):
+        return self.vdd + self.common_mode
+
+    def mismatch(self, term):
+        """The table 1 differences that the term's simulation applied."""
+        return equations.Mismatch(**{
+            "input_beta": {"input_beta": MISMATCH},
+            "latch_beta": {"latch_beta": MISMATCH},
+            "load": {"load": MISMATCH},
+            "input_vt": {"input_vt": MISMATCH * self.nominal.vt["input"]},
+            "latch_vt": {"latch_vt": MISMATCH * self.nominal.vt["latch_n"]},
+        }[term.name])
+
+    def predicted(self, term):
+        return equations.offset(self.nominal.latch(), self.mismatch(term)) * 1e3
+
+    def predicted_full(self, term):
+        return equations.offset_full(self.nominal.latch(), self.mismatch(term)) * 1e3
+
+
+def run_point(job):
+    design = design_module.load(job.design)
+    cells = netlist.render(design)
+    corner = sim.Corner.named(job.corner)
+    _, fingers = instrument(cells)
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("probe.raw", "nominal.raw"):
+        (folder / stale).unlink(missing_ok=True)
+    try:
+        result = sim.run(bench(design, cells, corner.vdd, job.common_mode), "", corner, name="agreement",
+                         folder=folder)
+    except SimError as error:
+        raise AgreementError(f"{job}: {error}") from None
+
+    output = result.log.read_text(errors="replace")
+    reasons = [line.strip() for line in output.splitlines() if line.startswith("agreement:")]
+    if reasons:
+        raise AgreementError(f"{job}: {reasons[0]} (log {result.log})")
+    figures = {}
+    for name in [f"vt_{pair}" for pair in PAIRS] + ["c_load"] + [f"trip_{term.name}_mv" for term in TERMS]:
+        try:
+            figures[name] = result[name]
+        except SimError as error:
+            raise AgreementError(f"{job}: {error}") from None
+    for pair in PAIRS:
+        if not 0 < figures[f"vt_{pair}"] < corner.vdd:
+            raise AgreementError(f"{job}: the {pair} probe's threshold of {figures[f'vt_{pair}']:g} V is not "
+                                 f"between 0 and VDD")
+
+    try:
+        nominal = read_nominal(folder, figures, fingers, design, corner.vdd, job.common_mode)
+    except AgreementError as error:
+        raise AgreementError(f"{job}: {error}") from None
+    # the load term's capacitors were sized from ngspice's own measurement of C
+    if abs(figures["c_load"] / nominal.c - 1) > 0.02:
+        raise AgreementError(f"{job}: ngspice measured C = {figures['c_load'] * 1e15:.3f} fF and the raw file "
+                             f"gives {nominal.c * 1e15:.3f} fF")
+    inside = equations.in_window(corner.vdd + job.common_mode, corner.vdd, nominal.vt["input"],
+                                 nominal.vt["latch_n"])
+    simulated = {term.name: figures[f"trip_{term.name}_mv"] for term in TERMS}
+    return Point(job.corner, corner.vdd, job.common_mode, nominal, simulated, inside, result.log)
+
+
+# the study
+
+@dataclass(frozen=True)
+class Comparison:
+    corner: str
+    common_mode_v: float
+    term: Term
+    predicted: float
+    simulated: float
+
+    @property
+    def error(self):
+        """(predicted - simulated) / |simulated|."""
+        if self.simulated == 0:
+            return math.inf if self.predicted != 0 else 0.0
+        return (self.predicted - self.simulated) / abs(self.simulated)
+
+    @property
+    def agrees(self):
+        return abs(self.predicted - self.simulated) <= TOLERANCE * abs(self.simulated)
+
+
+@dataclass(frozen=True)
+class Sizing:
+    design: Path
+    points: tuple
+
+    @property
+    def name(self):
+        return self.design.stem
+
+    def comparisons(self):
+        return [Comparison(point.corner, point.common_mode_v, term, point.predicted(term), point.simulated[term.name])
+                for point in self.points for term in TERMS if term.predicted]
+
+    @property
+    def share(self):
+        comparisons = self.comparisons()
+        return sum(comparison.agrees for comparison in comparisons) / len(comparisons)
+
+    @property
+    def meets(self):
+        return self.share >= TARGET
+
+    def misses(self):
+        return [comparison for comparison in self.comparisons() if not comparison.agrees]
+
+    def totals(self, point):
+        """Equation (19) over every term: the predicted sum, with the unpredicted pairs' simulated
+        terms in it, and the simulated sum."""
+        predicted = [point.predicted(term) if term.predicted else point.simulated[term.name] for term in TERMS]
+        return equations.rms(predicted), equations.rms(point.simulated.values())
+
+
+def _common_modes(values):
+    values = [float(value) for value in values]
+    if not values:
+        raise AgreementError("no common-mode point was given")
+    for value in values:
+        if not -1.0 <= value <= 0.0:
+            raise AgreementError(f"a common mode of VDD{value * 1e3:+.0f} mV lies outside VDD - 1 V to VDD")
+    folders = [_folder_name(value) for value in values]
+    if len(set(folders)) != len(folders):
+        raise AgreementError(f"two common modes fall on the same millivolt in {', '.join(folders)}")
+    return values
+
+
+def _folder_name(common_mode):
+    return f"cm{common_mode * 1e3:+04.0f}mV"
+
+
+def _progress(done, total):
+    print(f"agreement: {done} of {total} points done", file=sys.stderr, flush=True)
+
+
+def study(designs=DESIGNS, corners=CORNERS, common_modes=COMMON_MODES, workers=None, runs=RUNS):
+    """Runs every point of every sizing as its own ngspice process, workers at a time."""
+    designs = [Path(path) for path in designs]
+    if not designs:
+        raise AgreementError("no sizing was given")
+    names = [path.stem for path in designs]
+    if len(set(names)) != len(names):
+        raise AgreementError(f"two sizings share a name in {', '.join(names)}")
+    for path in designs:
+        design = design_module.load(path)
+        instrument(netlist.render(design))
+    corners = list(corners)
+    if not corners:
+        raise AgreementError("no corner was given")
+    if len(set(corners)) != len(corners):
+        raise AgreementError(f"a corner is given twice in {','.join(corners)}")
+    for name in corners:
+        corner = sim.Corner.named(name)
+        if corner.process not in sim.PROCESSES:
+            raise AgreementError(f"corner {name}: unknown process {corner.process!r}")
+    common_modes = _common_modes(common_modes)
+    workers = os.cpu_count() if workers is None else workers
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise AgreementError(f"the worker count must be a whole number of at least 1, not {workers!r}")
+
+    runs = Path(runs)
+    jobs = [Job(path, corner, common_mode, runs / path.stem / corner / _folder_name(common_mode))
+            for path in designs for corner in corners for common_mode in common_modes]
+    results = {}
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = {pool.submit(run_point, job): job for job in jobs}
+        pending = set(futures)
+        try:
+            while pending:
+                done, pending = wait(pending, return_when=FIRST_COMPLETED)
+                failed = [future for future in done if future.exception()]
+                if failed:
+                    raise failed[0].exception()
+                for future in done:
+                    results[futures[future]] = future.result()
+                _progress(len(results), len(jobs))
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+    return tuple(Sizing(path, tuple(results[job] for job in jobs if job.design == path)) for path in designs)
+
+
+def summary(sizings):
+    lines = []
+    for sizing in sizings:
+        comparisons = sizing.comparisons()
+        within = sum(comparison.agrees for comparison in comparisons)
+        verdict = "meets" if sizing.meets else "misses"
+        lines.append(f"{sizing.name}: {within} of {len(comparisons)} points within {TOLERANCE:.0%} "
+                     f"({sizing.share:.0%}), {verdict} the target of {TARGET:.0%}")
+        for point in sizing.points:
+            cells = "  ".join(f"{term.name} {point.simulated[term.name]:+.2f}" for term in TERMS if not term.predicted)
+            predicted, simulated = sizing.totals(point)
+            lines.append(f"  {point.corner} {point.common_mode_v:.2f} V: simulated only: {cells}; "
+                         f"rms predicted {predicted:.2f}, simulated {simulated:.2f} mV")
+        for miss in sizing.misses():
+            lines.append(f"  miss: {miss.corner} {miss.common_mode_v:.2f} V {miss.term.name}: predicted "
+                         f"{miss.predicted:+.2f} mV, simulated {miss.simulated:+.2f} mV ({miss.error:+.0%})")
+    return lines
+
+
+# the page
+
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def provenance(sizings, command, run_name, revision, literal=False):
+    quote = (lambda text: f"``{text}``") if literal else (lambda text: text)
+    name = quote(run_name) if run_name == command else f"{quote(run_name)} ({quote(command)})"
+    designs = ", ".join(quote(_shown(sizing.design)) for sizing in sizings)
+    return f"{name}, git commit {revision}, sizings {designs}"
+
+
+def _ratios(sizing, term):
+    ratios = [comparison.predicted / comparison.simulated for comparison in sizing.comparisons()
+              if comparison.term == term and comparison.simulated != 0]
+    return min(ratios), max(ratios)
+
+
+def render_doc(sizings, provenance_text, plot_name):
+    corners = sorted({point.corner for sizing in sizings for point in sizing.points})
+    modes = ", ".join(f"VDD{value * 1e3:+.0f} mV" if value else "VDD"
+                      for value in sorted({point.common_mode for sizing in sizings for point in sizing.points}))
+    predicted = [term for term in TERMS if term.predicted]
+    lines = [
+        ".. written by `parma agreement`; do not edit",
+        "",
+        "Offset equations against ngspice",
+        "================================",
+        "",
+        "The dynamic offset of the current-controlled latch is predicted pair by pair with equation",
+        "(17) of \"Low-Voltage Low-Power Comparator Design Techniques\", section IV.1, and each",
+        "prediction is held against a simulation of the same mismatch on that pair alone. The study",
+        f"runs at {', '.join(corners)} and at input common modes of {modes}. A point agrees",
+        f"when the prediction lies within {TOLERANCE:.0%} of the simulated offset, and the target is",
+        f"agreement on {TARGET:.0%} of the points of each sizing.",
+        "",
+        "Method",
+        "------",
+        "",
+        "Every common-mode point is one ngspice process on the schematic of the sizing, so the",
+        "models are loaded once a point. EN is an ideal pulse with 20 ps edges, and OUT and OUTB drive",
+        "10 fF each. The process first takes the threshold of one finger of each pair with source and",
+        "body on its rail and the drain on the other rail (the BSIM4 threshold at that bias), and the",
+        "current factor of the input and latch NMOS devices from a straight-line fit of sqrt(Id)",
+        "over five gate voltages 50 mV apart where sqrt(Id) is steepest, as in the mismatch fit.",
+        "",
+        "One nominal transient then gives the figures of the equation. The seed phase starts when",
+        "the input pair turns on (V_I − V_S = V_T1) and ends at t_m, when it enters the triode region",
+        "(V_A < V_I − V_T1, with V_A the mean of the series nodes and V_T1 the threshold of an input",
+        "finger at that moment). k_A·t_m is the fall of the common source V_S over the seed phase.",
+        "The regeneration phase of equations (10) and (11), in which only the latch NMOS pair pulls",
+        "the outputs, ends when the outputs fall to VDD − |V_TP| and the PMOS latch turns on. k_B is",
+        "the mean slope of V_S over it. C is the charge of the latch NMOS channel while the output",
+        "falls from its value at EN settled high to VDD − |V_TP|, over that fall. ngspice measures C",
+        "for the load capacitors of the load term, and the raw file is read again through spicelib",
+        "for the prediction; the two must agree within 2%.",
+        "",
+        f"The mismatch of each term is the paper's {MISMATCH:.0%}, applied to side a (BL, qa) against side b:",
+        "",
+        "* current factor: a current-controlled current source across every finger adds 4% of the",
+        "  finger's own channel current on side b and takes 4% on side a, sensed by a 0 V source in",
+        "  its drain, so that W, the model bin, the threshold and the capacitances stay as drawn",
+        "  (design review R5);",
+        "* threshold: a source in series with the gate of side a moves it towards off by 8% of the",
+        "  nominal threshold;",
+        "* load: capacitors of +4% and −4% of C on qa and qb.",
+        "",
+        f"The trip point (V_BL − V_BLB at which OUT goes high) is bisected over ±{RANGE_V * 1e3:.0f} mV",
+        f"in {STEPS} halvings, to {2 * RANGE_V / 2 ** STEPS * 1e3:.3f} mV, with one transient a step that starts",
+        "from the operating point, so that no decision is remembered. A split that has not decided",
+        f"after {STOP_S * 1e9:g} ns is run again to {LONG_STOP_S * 1e9:g} ns, and one that is still undecided fails the",
+        "run. The schematic is symmetric, so the trip point with no mismatch is zero.",
+        "",
+        "Equation (17) as printed ends in the latch-pair threshold difference with a weight of 1 and",
+        "has no input-pair threshold term. Equation (8) gives the input-pair threshold a weight of",
+        "1 to first order, so that term is added. Put into equation (8), equation (16) cancels the",
+        "latch-pair threshold to first order; the printed weight of 1 is kept for the prediction,",
+        "and the column \"(8)+(16)\" gives equation (16) put into equation (8) with no first-order",
+        "step, reading the β_P2 of equation (16) as the β_I2 of equation (15). The PMOS latch pair",
+        "and the precharge pair have no term in the equations. Their offsets are simulated with the",
+        "same 8%, shown, and put into the rms sum of equation (19) as simulated values.",
+        "",
+        "Results",
+        "-------",
+        "",
+        f"The figures of this page come from {provenance_text}.",
+        "",
+    ]
+    summary_rows = []
+    for sizing in sizings:
+        comparisons = sizing.comparisons()
+        within = sum(comparison.agrees for comparison in comparisons)
+        summary_rows.append([f"``{_shown(sizing.design)}``", f"{within} of {len(comparisons)}", f"{sizing.share:.0%}",
+                             "yes" if sizing.meets else "no"])
+    lines += report.table(f"Points within {TOLERANCE:.0%}", ["Sizing", "Points", "Share", f"Meets {TARGET:.0%}"],
+                          summary_rows)
+    lines += [f".. figure:: {plot_name}", "",
+              "   Predicted against simulated offset of every point, with the lines of equality and of",
+              f"   ±{TOLERANCE:.0%}. Made by {provenance_text}.", ""]
+    ratio_rows = []
+    for sizing in sizings:
+        for term in predicted:
+            low, high = _ratios(sizing, term)
+            agree = sum(comparison.agrees for comparison in sizing.comparisons() if comparison.term == term)
+            points = sum(1 for comparison in sizing.comparisons() if comparison.term == term)
+            ratio_rows.append([sizing.name, term.label, f"{low:.2f} to {high:.2f}", f"{agree} of {points}"])
+    lines += report.table("Predicted over simulated offset, by term", ["Sizing", "Term", "Ratio", "Within"],
+                          ratio_rows)
+    weights = []
+    for sizing in sizings:
+        values = [point.simulated["latch_vt"] / (MISMATCH * point.nominal.vt["latch_n"]) for point in sizing.points]
+        weights.append(f"{min(values):.2f} to {max(values):.2f} on {sizing.name}")
+    lines += [
+        "The threshold of the latch NMOS pair moves the trip point by a weight that equation (17)",
+        "fixes at 1 at every common mode, where the simulations give " + " and ".join(weights) + ".",
+        "The equations have no term that could follow this, so these points miss wherever the weight",
+        "is far from 1. The ratios above show how far the current-factor term of the latch NMOS pair",
+        "lies from its simulation.",
+        "",
+    ]
+
+    for sizing in sizings:
+        title = f"Sizing ``{_shown(sizing.design)}``"
+        lines += [title, "-" * len(title), ""]
+        rows = []
+        for point in sizing.points:
+            cells = []
+            for term in predicted:
+                comparison = Comparison(point.corner, point.common_mode_v, term, point.predicted(term),
+                                        point.simulated[term.name])
+                mark = "" if comparison.agrees else " (miss)"
+                cells.append(f"{comparison.predicted:+.2f} / {point.predicted_full(term):+.2f} / "
+                             f"{comparison.simulated:+.2f}{mark}")
+            rows.append([point.corner, f"{point.common_mode_v:.2f}", "yes" if point.in_window else "no", *cells])
+        lines += report.table("Offset of each term in mV: equation (17) / (8)+(16) / ngspice",
+                              ["Corner", "V_I (V)", "In (18)", *[term.label for term in predicted]], rows)
+        rows = []
+        for point in sizing.points:
+            total_predicted, total_simulated = sizing.totals(point)
+            rows.append([point.corner, f"{point.common_mode_v:.2f}",
+                         *[f"{point.simulated[term.name]:+.2f}" for term in TERMS if not term.predicted],
+                         f"{total_predicted:.2f}", f"{total_simulated:.2f}"])
+        lines += report.table("Simulated-only pairs and the rms sum of equation (19), in mV",
+                              ["Corner", "V_I (V)", *[term.label for term in TERMS if not term.predicted],
+                               "rms, predicted", "rms, simulated"], rows)
+        rows = []
+        for point in sizing.points:
+            nominal = point.nominal
+            rows.append([point.corner, f"{point.common_mode_v:.2f}", f"{(nominal.t_m - nominal.t_start) * 1e12:.1f}",
+                         f"{nominal.ka_tm * 1e3:.0f}", f"{nominal.kb / 1e9:.2f}", f"{nominal.c * 1e15:.3f}",
+                         f"{nominal.beta_input * 1e3:.3f}", f"{nominal.beta_latch * 1e3:.3f}",
+                         f"{nominal.vt['input'] * 1e3:.0f}", f"{nominal.vt['latch_n'] * 1e3:.0f}"])
+        lines += report.table("Nominal figures",
+                              ["Corner", "V_I (V)", "t_m (ps)", "k_A·t_m (mV)", "k_B (V/ns)", "C (fF)",
+                               "β_I (mA/V²)", "β_N (mA/V²)", "V_T1 (mV)", "V_TN (mV)"], rows)
+        misses = sizing.misses()
+        if misses:
+            lines += ["Misses:", ""]
+            lines += [f"* {miss.corner}, {miss.common_mode_v:.2f} V, {miss.term.label}: predicted "
+                      f"{miss.predicted:+.2f} mV, simulated {miss.simulated:+.2f} mV ({miss.error:+.0%})"
+                      for miss in misses]
+            lines += [""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def render_plot(sizings, provenance_text, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = [term.name for term in TERMS if term.predicted]
+    markers = dict(zip(names, "osD^v"))
+    colours = {name: f"C{index}" for index, name in enumerate(names)}
+    figure, axes = pyplot.subplots(1, len(sizings), figsize=(4.6 * len(sizings), 4.4), squeeze=False)
+    for axis, sizing in zip(axes.flat, sizings):
+        comparisons = sizing.comparisons()
+        values = [abs(value) for comparison in comparisons for value in (comparison.predicted, comparison.simulated)
+                  if value != 0]
+        low, high = min(values) / 1.5, max(values) * 1.5
+        for term in TERMS:
+            if not term.predicted:
+                continue
+            chosen = [comparison for comparison in comparisons if comparison.term == term]
+            agree = [comparison for comparison in chosen if comparison.agrees]
+            miss = [comparison for comparison in chosen if not comparison.agrees]
+            for group, hollow in ((agree, False), (miss, True)):
+                if group:
+                    colour = colours[term.name]
+                    axis.scatter([abs(comparison.simulated) for comparison in group],
+                                 [abs(comparison.predicted) for comparison in group], marker=markers[term.name],
+                                 facecolors="none" if hollow else colour, edgecolors=colour,
+                                 label=f"{term.label}{' (miss)' if hollow else ''}", s=24)
+        line = np.array([low, high])
+        axis.plot(line, line, color="black", linewidth=1)
+        for factor in (1 - TOLERANCE, 1 + TOLERANCE):
+            axis.plot(line, line * factor, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xlim(low, high)
+        axis.set_ylim(low, high)
+        axis.set_xlabel("simulated offset (mV)")
+        axis.set_ylabel("predicted offset (mV)")
+        axis.set_title(f"{sizing.name}: {sizing.share:.0%} within {TOLERANCE:.0%}", fontsize=9)
+        axis.legend(fontsize=6, loc="upper left")
+        axis.grid(alpha=0.3, which="both")
+    figure.suptitle(provenance_text, fontsize=7, wrap=True)
+    figure.tight_layout()
+    figure.savefig(path, format="png", dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def write(sizings, command, run_name, doc=DOC):
+    doc = Path(doc)
+    plot = doc.with_suffix(".png")
+    revision = report.commit()
+    doc_text = render_doc(sizings, provenance(sizings, command, run_name, revision, literal=True), plot.name)
+    made_by = provenance(sizings, command, run_name, revision)
+    return report.write_together([(doc, lambda path: path.write_text(doc_text, encoding="utf-8")),
+                                  (plot, lambda path: render_plot(sizings, made_by, path))])

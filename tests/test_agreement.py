@@ -1,0 +1,356 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from parma import agreement, cli, design, netlist, sim
+from parma.agreement import AgreementError, Comparison, Nominal, Point, Sizing
+from parma.errors import ParmaError
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "designs" / "sense_amp.toml"
+ALL_MINIMUM = ROOT / "tests" / "cases" / "all_minimum.toml"
+TERMS = {term.name: term for term in agreement.TERMS}
+STEP_MV = 2 * agreement.RANGE_V / 2 ** agreement.STEPS * 1e3
+
+
+def cells(path=SIZING):
+    return netlist.render(design.load(path))
+
+
+def elements(body):
+    return {line.split()[0]: line.split()[1:] for line in body.splitlines() if line.strip()}
+
+
+# instrumented netlist
+
+def test_instrument_adds_zero_sources():
+    text = cells()
+    body, fingers = agreement.instrument(text)
+    found = elements(body)
+
+    # 2 input, 2 latch NMOS, 2 latch PMOS and 1 precharge finger on each side
+    assert len(fingers) == 14
+    assert sum(name.startswith("Vsense_") for name in found) == 14
+    assert sum(name.startswith("Fbeta_") for name in found) == 14
+    assert sum(name.startswith("Vvt_") for name in found) == 8
+
+    for finger in fingers:
+        device = found[f"X{finger.name}"]
+        assert device[:2] == [f"{finger.name}_d", f"{finger.pair}_{finger.side}_g"]
+        assert found[f"Vsense_{finger.name}"] == [finger.drain, f"{finger.name}_d", "0"]
+        assert found[f"Fbeta_{finger.name}"] == [finger.drain, device[2], f"Vsense_{finger.name}", "0"]
+
+    gates = {"input": ("BL", "BLB"), "latch_n": ("qb", "qa"), "latch_p": ("qb", "qa"), "precharge": ("EN", "EN")}
+    for pair, (gate_a, gate_b) in gates.items():
+        assert found[f"Vvt_{pair}_a"] == [gate_a, f"{pair}_a_g", "0"]
+        assert found[f"Vvt_{pair}_b"] == [gate_b, f"{pair}_b_g", "0"]
+    assert found["Cload_a"] == ["qa", "VSS", "0"]
+    assert found["Cload_b"] == ["qb", "VSS", "0"]
+
+    # the tail and the buffers are left as drawn, and no pair device keeps its own name
+    kept = [line for line in text.splitlines() if line.startswith(("Xtail", "Xbuffer"))]
+    assert len(kept) == 8 and all(line in body.splitlines() for line in kept)
+    devices = {name for name in found if name.startswith("X")}
+    assert devices == {f"X{finger.name}" for finger in fingers} | {line.split()[0] for line in kept}
+
+
+def drop(text, prefix):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(prefix)) + "\n"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: drop(text, ".subckt"), "holds 0 subcircuits, not the one cell"),
+    (lambda text: text + text, "holds 2 subcircuits, not the one cell"),
+    (lambda text: text.replace("BL BLB EN", "BLB BL EN", 1), "ports are BLB BL EN OUT OUTB VDD VSS, not BL BLB"),
+    (lambda text: text.replace(" OUTB VDD VSS", " OUTB VDD", 1), "ports are BL BLB EN OUT OUTB VDD, not"),
+    (lambda text: drop(text, "Xprecharge_b"), "no finger of precharge_b"),
+    (lambda text: drop(text, "Xlatch_na"), "no finger of latch_n_a"),
+    (lambda text: drop(text, "Xlatch_pa_1"), "latch_p has 1 fingers on side a and 2 on side b"),
+    (lambda text: drop(text, "Xinput_b_0"), "input has 2 fingers on side a and 1 on side b"),
+    (lambda text: text.replace("Xinput_a_1 xa1 BL ", "Xinput_a_1 xa1 BLB ", 1),
+     "the fingers of input_a have their gates on BL and BLB"),
+    (lambda text: drop(text, ".ends"), "no .ends line"),
+])
+def test_instrument_refuses_garbled_cells(garble, message):
+    text = garble(cells())
+    assert text != cells()
+    with pytest.raises(AgreementError, match=re.escape(message)):
+        agreement.instrument(text)
+
+
+# nominal figures
+
+VDD = 1.6
+V_INPUT = 1.6
+VTH = 0.5
+TIMES = np.arange(1001) * 1e-12
+
+
+def ramp(points):
+    times, values = zip(*points)
+    return np.interp(TIMES, times, values)
+
+
+# V_S reaches V_I - V_T1 = 1.1 V at 200.5 ps and falls at 2 V/ns up to 551 ps, then at 0.5 V/ns.
+# V_A drops below 1.1 V at 550.5 ps, so the seed phase runs from the sample at 201 ps to 551 ps.
+SEED_VS = ramp([(0, 1.3), (100.5e-12, 1.3), (551e-12, 0.399), (1e-9, 0.399 - 0.5e9 * 449e-12)])
+SEED_VA = ramp([(0, 1.6), (300.5e-12, 1.6), (1e-9, 1.6 - 2e9 * 699.5e-12)])
+VTH_TRACE = np.full(TIMES.size, VTH)
+
+
+def test_nominal_figures_of_known_phases():
+    t_start, t_m, ka_tm, kb = agreement.nominal_figures(TIMES, SEED_VS, SEED_VA, VTH_TRACE, V_INPUT, 800.25e-12)
+    assert t_start == pytest.approx(201e-12, rel=1e-9)
+    assert t_m == pytest.approx(551e-12, rel=1e-9)
+    assert ka_tm == pytest.approx(2e9 * 350e-12, rel=1e-9)
+    assert kb == pytest.approx(0.5e9, rel=1e-9)
+
+
+def test_nominal_figures_in_triode_at_turn_on():
+    vs = ramp([(0, 1.3), (100.5e-12, 1.3), (1e-9, 1.3 - 2e9 * 899.5e-12)])
+    va = np.full(TIMES.size, 0.9)
+    t_start, t_m, ka_tm, kb = agreement.nominal_figures(TIMES, vs, va, VTH_TRACE, V_INPUT, 400.25e-12)
+    assert t_start == t_m == pytest.approx(201e-12, rel=1e-9)
+    assert ka_tm == 0.0
+    assert kb == pytest.approx(2e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("vs, va, t_end, message", [
+    (np.full(TIMES.size, 1.3), SEED_VA, 800e-12, "never reaches an input pair that conducts"),
+    (SEED_VS, np.full(TIMES.size, 1.6), 800e-12, "never reaches an input pair in the triode region"),
+    (SEED_VS, SEED_VA, 400e-12, "the PMOS latch turns on at 400.0 ps, before the seed phase ends at 551.0 ps"),
+    (SEED_VS, SEED_VA, 551e-12, "the PMOS latch turns on at 551.0 ps, before the seed phase ends at 551.0 ps"),
+    (ramp([(0, 1.3), (100.5e-12, 1.3), (551e-12, 0.399), (1e-9, 0.399)]), SEED_VA, 800e-12,
+     "the common source does not fall in the regeneration phase"),
+])
+def test_nominal_figures_refused(vs, va, t_end, message):
+    with pytest.raises(AgreementError, match=re.escape(message)):
+        agreement.nominal_figures(TIMES, vs, va, VTH_TRACE, V_INPUT, t_end)
+
+
+# output capacitance
+
+def test_output_capacitance_of_a_ramp():
+    slope = 1.25e9
+    current = np.full(TIMES.size, 20e-6)
+    c = agreement.output_capacitance(TIMES, VDD - slope * TIMES, current, 100.3e-12, 700.7e-12)
+    assert c == pytest.approx(20e-6 / slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(300e-12, 300e-12), (300.5e-12, 200e-12)])
+def test_output_capacitance_needs_start_before_stop(start, stop):
+    with pytest.raises(AgreementError, match="falls below the PMOS latch's turn-on before EN has settled"):
+        agreement.output_capacitance(TIMES, VDD - 1e9 * TIMES, np.full(TIMES.size, 20e-6), start, stop)
+
+
+@pytest.mark.parametrize("output, current", [(0.2 + 1e9 * TIMES, 20e-6), (VDD - 1e9 * TIMES, -20e-6)])
+def test_output_capacitance_needs_a_falling_output(output, current):
+    with pytest.raises(AgreementError, match="the output does not fall while the latch NMOS conducts"):
+        agreement.output_capacitance(TIMES, output, np.full(TIMES.size, current), 100e-12, 700e-12)
+
+
+# current factor
+
+GATES = np.round(np.arange(0.3, 1.62 + 1e-9, 0.01), 2)
+
+
+@pytest.mark.parametrize("vt, beta, nf", [(0.2, 3.1e-4, 1), (0.25, 1.7e-4, 3)])
+def test_current_factor_of_a_square_law(vt, beta, nf):
+    current = beta / 2 * (GATES - vt) ** 2
+    assert agreement.current_factor(GATES, current, 1.62, nf) == pytest.approx(beta * nf, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, message", [
+    (np.zeros(GATES.size), "positive drain currents"),
+    (-1.5e-4 * (GATES - 0.2) ** 2, "positive drain currents"),
+    (1.5e-4 * (2.0 - GATES) ** 2, "does not rise"),
+])
+def test_current_factor_refused(current, message):
+    with np.errstate(invalid="ignore"), pytest.raises(AgreementError, match=f"current-factor probe: .*{message}"):
+        agreement.current_factor(GATES, current, 1.62, 1)
+
+
+# comparison and sizing
+
+@pytest.mark.parametrize("simulated, predicted, agrees", [
+    (10.0, 12.999, True), (10.0, 13.001, False), (10.0, 7.001, True), (10.0, 6.999, False),
+    (-10.0, -12.999, True), (-10.0, -13.001, False), (-10.0, -7.001, True), (-10.0, -6.999, False),
+    (10.0, -10.0, False), (-10.0, 10.0, False), (10.0, -0.5, False), (-10.0, 0.5, False),
+])
+def test_comparison_within_thirty_percent(simulated, predicted, agrees):
+    assert Comparison("tt_1v62", 1.2, TERMS["input_beta"], predicted, simulated).agrees is agrees
+
+
+# the regeneration term sqrt(C k_B / (2 beta_I)) is 10 mV, so input_beta is 0.04 * 100 mV = 4 mV,
+# latch_beta 0.08 * 10 mV = 0.8 mV, load 4.8 mV and the thresholds 8% of 500 and 625 mV
+NOMINAL = Nominal(100e-12, 300e-12, 0.1, 1e8, 2e-15, 1e-3, 2e-3,
+                  {"input": 0.5, "latch_n": 0.625, "latch_p": 0.45, "precharge": 0.4})
+PREDICTED = {"input_beta": 4.0, "latch_beta": 0.8, "load": 4.8, "input_vt": 40.0, "latch_vt": 50.0}
+UNPREDICTED = {"latch_p_beta": -0.7, "latch_p_vt": 1.1, "precharge_beta": -3.0, "precharge_vt": 2.0}
+
+
+def point(common_mode, ratios):
+    simulated = {name: value / ratios.get(name, 1.0) for name, value in PREDICTED.items()}
+    return Point("tt_1v62", 1.62, common_mode, NOMINAL, {**simulated, **UNPREDICTED}, True, Path("log"))
+
+
+def test_predicted_terms_by_hand():
+    found = point(-0.2, {})
+    for name, value in PREDICTED.items():
+        assert found.predicted(TERMS[name]) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratios, share, missed", [
+    (({}, {}), 1.0, []),
+    (({"input_beta": 1.31}, {"latch_vt": 0.69}), 0.8, [(-0.5, "input_beta"), (-0.1, "latch_vt")]),
+    (({"input_beta": 1.31, "load": 1.29}, {"latch_vt": 0.69, "input_vt": -1.0}), 0.7,
+     [(-0.5, "input_beta"), (-0.1, "input_vt"), (-0.1, "latch_vt")]),
+])
+def test_share_and_misses(ratios, share, missed):
+    sizing = Sizing(Path("x.toml"), (point(-0.5, ratios[0]), point(-0.1, ratios[1])))
+    assert sizing.share == pytest.approx(share)
+    assert sizing.meets is (share >= agreement.TARGET)
+    assert [(round(miss.common_mode_v - 1.62, 6), miss.term.name) for miss in sizing.misses()] == missed
+
+    lines = agreement.summary([sizing])
+    verdict = "meets" if sizing.meets else "misses"
+    assert lines[0] == f"x: {round(share * 10)} of 10 points within 30% ({share:.0%}), {verdict} the target of 80%"
+    assert len([line for line in lines if line.startswith("  miss: ")]) == len(missed)
+
+
+def test_totals_by_hand():
+    found = point(-0.3, {"input_beta": 2.0, "latch_vt": 0.5})
+    simulated = [2.0, 0.8, 4.8, 40.0, 100.0, -0.7, 1.1, -3.0, 2.0]
+    predicted = [4.0, 0.8, 4.8, 40.0, 50.0, -0.7, 1.1, -3.0, 2.0]
+    totals = Sizing(Path("x.toml"), (found,)).totals(found)
+    assert totals[0] == pytest.approx(math.sqrt(sum(value ** 2 for value in predicted)), rel=1e-12)
+    assert totals[1] == pytest.approx(math.sqrt(sum(value ** 2 for value in simulated)), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratios_in_both_orders(order):
+    points = [point(-0.5, {"input_beta": 1.1}), point(-0.3, {"input_beta": 0.6}), point(-0.1, {"input_beta": 0.9})]
+    sizing = Sizing(Path("x.toml"), tuple(points[::order]))
+    assert agreement._ratios(sizing, TERMS["input_beta"]) == pytest.approx((0.6, 1.1))
+    assert agreement._ratios(sizing, TERMS["load"]) == pytest.approx((1.0, 1.0))
+
+
+# arguments of the study, refused before any run
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"designs": []}, "no sizing was given"),
+    ({"designs": [SIZING, ROOT / "tests" / "sense_amp.toml"]}, "two sizings share a name"),
+    ({"corners": []}, "no corner was given"),
+    ({"corners": ["tt_1v62", "nokit_1v80"]}, "corner nokit_1v80: unknown process 'nokit'"),
+    ({"corners": ["tt1v62"]}, "corner 'tt1v62' is not of the form tt_1v98"),
+    ({"common_modes": []}, "no common-mode point was given"),
+    ({"common_modes": [-0.5, 0.01]}, "a common mode of VDD+10 mV lies outside VDD - 1 V to VDD"),
+    ({"common_modes": [-1.01, 0.0]}, "a common mode of VDD-1010 mV lies outside VDD - 1 V to VDD"),
+    ({"corners": ["tt_1v62", "tt_1v62"]}, "a corner is given twice"),
+    ({"common_modes": [-0.1, -0.1004]}, "two common modes fall on the same millivolt"),
+    ({"workers": 0}, "the worker count must be a whole number of at least 1, not 0"),
+    ({"workers": 1.5}, "not 1.5"),
+    # the ends of the common-mode range pass, so the worker count is the one refused
+    ({"common_modes": [-1.0, 0.0], "workers": 0}, "the worker count must be"),
+])
+def test_study_refuses_arguments(arguments, message, tmp_path):
+    runs = tmp_path / "runs"
+    with pytest.raises(ParmaError, match=re.escape(message)):
+        agreement.study(**{"designs": [SIZING], "corners": ["tt_1v62"], "runs": runs, **arguments})
+    assert not runs.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such design file"),
+    ("cell = [\n", "not a readable TOML design"),
+    (SIZING.read_text().replace("w = 2.55", "w = 0.3", 1), "below the kit's least width"),
+])
+def test_study_refuses_design_files(text, message, tmp_path, capsys):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    runs = tmp_path / "runs"
+    with pytest.raises(ParmaError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)):
+        agreement.study([SIZING, path], ["tt_1v62"], runs=runs)
+
+    assert cli.main(["agreement", "--design", str(path), "--corners", "tt_1v62", "--runs", str(runs)]) == 2
+    assert message in capsys.readouterr().err
+    assert not runs.exists()
+
+
+# runs of ngspice
+
+@pytest.mark.ngspice
+def test_all_minimum_sizing_decides(tmp_path, capsys):
+    status = cli.main(["agreement", "--design", str(ALL_MINIMUM), "--corners", "tt_1v62", "--workers", "2",
+                       "--runs", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert status in (0, 1), err
+    assert "parma: error" not in err
+
+    lines = out.splitlines()
+    assert lines[0].startswith("all_minimum: ") and lines[0].endswith("the target of 80%")
+    rows = [line for line in lines if re.match(r"  tt_1v62 \d\.\d\d V: simulated only: ", line)]
+    assert len(rows) == len(agreement.COMMON_MODES)
+    for row in rows:
+        for term in agreement.TERMS:
+            if not term.predicted:
+                assert re.search(rf" {term.name} [+-]\d+\.\d\d", row), row
+
+    logs = sorted((tmp_path / "all_minimum" / "tt_1v62").glob("cm*/deck.log"))
+    assert len(logs) == len(agreement.COMMON_MODES)
+    for log in logs:
+        figures = sim.parse(log.read_text(errors="replace"), str(log))
+        for term in agreement.TERMS:
+            assert len(figures.get(f"trip_{term.name}_mv", ())) == 1, (log, term.name)
+        # a source in series with the gate is an input offset, so this term is exact to the bisection
+        vt_input_mv = figures["vt_input"][0] * 1e3
+        assert abs(figures["trip_input_vt_mv"][0] - agreement.MISMATCH * vt_input_mv) <= STEP_MV, log
+
+
+FINGER_BENCH = """\
+* one input finger and one latch PMOS finger held at fixed bias
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ven EN 0 {vdd}
+Vbl BL 0 1.2
+Vblb BLB 0 1.2
+Vs s 0 0
+Vxa xa0 0 0.6
+Vqa qa 0 0.6
+Vxb xb0 0 0
+Vqb qb 0 0
+%s
+.control
+op
+let input_before = i(vxa)
+let latch_p_before = i(vqa)
+print input_before
+print latch_p_before
+alter @fbeta_input_a_0[gain] = 0.04
+alter @fbeta_latch_p_a_0[gain] = 0.04
+op
+let input_after = i(vxa)
+let latch_p_after = i(vqa)
+let input_channel = i(vsense_input_a_0)
+print input_after
+print latch_p_after
+print input_channel
+.endc
+"""
+
+
+@pytest.mark.ngspice
+def test_current_source_adds_four_percent(tmp_path):
+    # qa and xa0 are held equal, so the latch NMOS finger between them carries nothing, and the
+    # sources on xa0 and qa carry the input finger and the latch PMOS finger alone
+    body, _ = agreement.instrument(cells(ALL_MINIMUM))
+    result = sim.run(FINGER_BENCH % body, "", "tt_1v80", name="fbeta", folder=tmp_path)
+    for name in ("input", "latch_p"):
+        before, after = result[f"{name}_before"], result[f"{name}_after"]
+        assert abs(before) > 1e-6
+        assert after / before - 1 == pytest.approx(0.04, abs=0.002), name
+    assert result["input_channel"] == pytest.approx(-result["input_before"], rel=1e-4)

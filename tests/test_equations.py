@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from parma import equations
+from parma.equations import EquationError, Latch, Mismatch
+
+# figures of tests/cases/reference_latch.toml at tt_1v98, V_I = VDD - 0.2 V, from its nominal
+# transient in `parma agreement`
+REFERENCE = Latch(ka_tm=0.2533, kb=1.3561e10, c=1.2117e-15, beta_input=8.574e-3, beta_latch=2.076e-3)
+
+
+def test_equation_17_by_hand():
+    # sqrt(C kB / (2 beta_I)) = sqrt(1.2117e-15 * 1.3561e10 / 0.017148) = sqrt(9.5823e-4) = 30.955 mV
+    assert equations.regeneration_term(REFERENCE) == pytest.approx(30.955e-3, rel=1e-3)
+    # input pair: 1/2 * 0.08 * 253.3 mV = 10.132 mV
+    assert equations.offset(REFERENCE, Mismatch(input_beta=0.08)) == pytest.approx(10.132e-3, rel=1e-3)
+    # latch NMOS pair: 0.08 * 30.955 mV = 2.476 mV; with beta_N in place of beta_I it would be 5.03 mV
+    assert equations.offset(REFERENCE, Mismatch(latch_beta=0.08)) == pytest.approx(2.476e-3, rel=1e-3)
+    # load: both, 12.608 mV
+    assert equations.offset(REFERENCE, Mismatch(load=0.08)) == pytest.approx(12.608e-3, rel=1e-3)
+    # thresholds pass with a weight of 1
+    assert equations.offset(REFERENCE, Mismatch(input_vt=0.0584)) == pytest.approx(0.0584, rel=1e-9)
+    assert equations.offset(REFERENCE, Mismatch(latch_vt=0.0494)) == pytest.approx(0.0494, rel=1e-9)
+
+
+@pytest.mark.parametrize("mismatch", [Mismatch(input_beta=1e-3), Mismatch(latch_beta=1e-3), Mismatch(load=1e-3),
+                                      Mismatch(input_vt=1e-4)])
+def test_first_order_form_matches_full_form_for_small_mismatch(mismatch):
+    assert equations.offset(REFERENCE, mismatch) == pytest.approx(equations.offset_full(REFERENCE, mismatch),
+                                                                 rel=2e-3)
+
+
+def test_full_form_cancels_latch_threshold():
+    assert equations.offset_full(REFERENCE, Mismatch(latch_vt=0.05)) == pytest.approx(0, abs=1e-12)
+
+
+def test_senses_follow_table_1():
+    # side b stronger or side a loaded or side a's threshold higher: BL must be higher
+    for mismatch in (Mismatch(input_beta=0.08), Mismatch(latch_beta=0.08), Mismatch(load=0.08),
+                     Mismatch(input_vt=0.05)):
+        assert equations.offset(REFERENCE, mismatch) > 0
+        assert equations.offset_full(REFERENCE, mismatch) > 0
+    assert equations.offset(REFERENCE, Mismatch(input_beta=-0.08)) < 0
+
+
+@pytest.mark.parametrize("field, value", [("kb", 0.0), ("c", -1e-15), ("beta_input", math.nan), ("ka_tm", -0.1),
+                                          ("beta_latch", True)])
+def test_latch_figures_must_be_numbers(field, value):
+    figures = dict(ka_tm=0.25, kb=1e10, c=1e-15, beta_input=1e-3, beta_latch=1e-3)
+    figures[field] = value
+    with pytest.raises(EquationError, match=field):
+        Latch(**figures)
+
+
+def test_relative_mismatch_must_be_a_difference():
+    with pytest.raises(EquationError, match="load"):
+        Mismatch(load=2.0)
+    with pytest.raises(EquationError, match="input_vt"):
+        Mismatch(input_vt=math.inf)
+
+
+# equation (18): 0.7 V + V_SS < V_I < VDD - 0.6 V + 0.7 V
+@pytest.mark.parametrize("common_mode, inside", [(0.701, True), (0.699, False), (1.899, True), (1.901, False)])
+def test_window_bounds(common_mode, inside):
+    assert equations.common_mode_window(1.8, 0.7, 0.6) == pytest.approx((0.7, 1.9))
+    assert equations.in_window(common_mode, 1.8, 0.7, 0.6) is inside
+
+
+def test_window_follows_vss():
+    assert equations.common_mode_window(1.8, 0.7, 0.6, vss=0.1) == pytest.approx((0.8, 1.9))
+
+
+def test_window_needs_thresholds():
+    with pytest.raises(EquationError):
+        equations.common_mode_window(1.8, 0.0, 0.6)
+
+
+@pytest.mark.parametrize("values", [(3.0, 4.0, 12.0), (12.0, 4.0, 3.0), (4.0, 12.0, 3.0)])
+def test_rms_sum_in_any_order(values):
+    assert equations.rms(values) == pytest.approx(13.0)
+
+
+def test_rms_takes_signs_away():
+    assert equations.rms([-3.0, 4.0]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan]])
+def test_rms_refuses_bad_input(values):
+    with pytest.raises(EquationError):
+        equations.rms(values)
+
+
+def test_delay_by_hand():
+    # 2 * 10 fF * 0.5 V / 100 uA = 100 ps; 10 fF / 1 mS * ln(1.8 / (4 * 0.5 * 0.05) * sqrt(1e-4 / 1e-3))
+    # = 10 ps * ln(5.692) = 17.39 ps
+    delay = equations.delay(c_load=10e-15, vt_p=-0.5, i_tail=1e-4, gm_eff=1e-3, vdd=1.8, dv_in=0.05,
+                            beta_input=1e-3)
+    assert delay == pytest.approx(117.39e-12, rel=1e-3)
+
+
+def test_delay_refuses_an_input_past_its_range():
+    with pytest.raises(EquationError, match="log argument"):
+        equations.delay(c_load=10e-15, vt_p=0.5, i_tail=1e-4, gm_eff=1e-3, vdd=1.8, dv_in=1.0, beta_input=1e-3)
+
+
+def test_energy_by_hand():
+    # (2 * 10 fF + 20 fF + 2 * 5 fF) * 1.8 V^2 = 50 fF * 3.24 V^2 = 162 fJ
+    power = equations.power(c_p=10e-15, c_x=20e-15, c_clock=5e-15, vdd=1.8, frequency=1e8)
+    assert power.signal == pytest.approx(40e-15 * 3.24 * 1e8)
+    assert power.clock == pytest.approx(10e-15 * 3.24 * 1e8)
+    assert equations.energy(10e-15, 20e-15, 5e-15, 1.8, 1e8) == pytest.approx(162e-15)
+
+
+def test_energy_refuses_negative_capacitance():
+    with pytest.raises(EquationError, match="c_x"):
+        equations.energy(10e-15, -1e-15, 5e-15, 1.8, 1e8)

@@ -1,0 +1,142 @@
+import re
+
+import pytest
+
+from parma import design, estimates, netlist, sim
+from parma.equations import EquationError
+from parma.errors import SimError
+from parma.estimates import EstimateError
+
+ROOT = sim.ROOT
+CORNER = sim.Corner("tt", 1.98)
+TOLERANCE = 0.35
+
+# equation (2) ends at a split of VDD/2 between the latch outputs, so the delay bench is read there
+# as well as at OUT, and the buffers stay out of both sides
+LATCH_SPLIT = """\
+let split_pos = v(xdut.qb) - v(xdut.qa)
+let split_neg = v(xdut.qa) - v(xdut.qb)
+meas tran latch_pos trig v(en) val=$&half rise=1 targ split_pos val=$&half rise=1
+meas tran latch_neg trig v(en) val=$&half rise=2 targ split_neg val=$&half rise=1
+let latch_pos_ps = latch_pos * 1e12
+let latch_neg_ps = latch_neg * 1e12
+print latch_pos_ps latch_neg_ps
+"""
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return design.load(ROOT / "designs" / "sense_amp.toml")
+
+
+@pytest.fixture(scope="module")
+def estimate(sizing, tmp_path_factory):
+    return estimates.estimate(sizing, CORNER, folder=tmp_path_factory.mktemp("estimate"))
+
+
+@pytest.fixture(scope="module")
+def delay_run(sizing, tmp_path_factory):
+    bench = (ROOT / "benches" / "delay.sp").read_text()
+    bench, count = re.subn(r"^print delay_pos_ps delay_neg_ps\n", lambda match: match[0] + LATCH_SPLIT, bench,
+                           flags=re.MULTILINE)
+    assert count == 1, "the delay bench no longer prints delay_pos_ps and delay_neg_ps on one line"
+    return sim.run(bench, netlist.render(sizing), CORNER, ["delay_pos_ps", "latch_pos_ps", "latch_neg_ps"],
+                   name="delay", folder=tmp_path_factory.mktemp("delay"))
+
+
+@pytest.fixture(scope="module")
+def energy_run(sizing, tmp_path_factory):
+    bench = (ROOT / "benches" / "energy.sp").read_text()
+    return sim.run(bench, netlist.render(sizing), CORNER, ["energy_fj"], name="energy",
+                   folder=tmp_path_factory.mktemp("energy"))
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "equation (2) gives 64 ps against 124 ps (latch_pos) and 118 ps (latch_neg) at tt_1v98. The outputs "
+    "fall by |V_THP| 54 ps after EN, not 23 ps, because the tail first pulls the common source and the "
+    "series nodes down from 1.5 V. The regeneration from the split left then (about 70 mV, as the "
+    "equation has it) takes 68 ps, not 41 ps, with a time constant of about 24 ps against "
+    "C_L / g_m,eff = 15 ps at the balance point (0.87 V), while the outputs resolve between 1.4 V and 0.9 V"))
+def test_delay(estimate, delay_run):
+    predicted = estimate.delay * 1e12
+    for name in ("latch_pos_ps", "latch_neg_ps"):
+        measured = delay_run[name]
+        assert abs(predicted / measured - 1) <= TOLERANCE, f"{predicted:.1f} ps against {name} = {measured:.1f} ps"
+
+
+@pytest.mark.ngspice
+def test_energy(estimate, energy_run):
+    predicted = estimate.bench_energy * 1e15
+    measured = energy_run["energy_fj"]
+    assert abs(predicted / measured - 1) <= TOLERANCE, (
+        f"{predicted:.1f} fJ ({estimate.energy * 1e15:.1f} fJ from equations (3) to (5), "
+        f"{estimate.buffer_energy * 1e15:.1f} fJ buffer, {estimate.driver_energy * 1e15:.1f} fJ driver) "
+        f"against {measured:.1f} fJ")
+
+
+@pytest.mark.ngspice
+def test_ngspice_error(sizing, tmp_path, monkeypatch):
+    cells = netlist.render(sizing)
+    broken = cells.replace("Xtail_0 s EN VSS VSS sky130_fd_pr__nfet_01v8", "Xtail_0 s EN VSS VSS nfet_unknown")
+    monkeypatch.setattr(netlist, "render", lambda _: broken)
+    with pytest.raises(SimError, match="estimate at tt 1.98 V 27 C: ngspice error"):
+        estimates.estimate(sizing, CORNER, folder=tmp_path)
+
+
+def synthetic(cells, **voltages):
+    """Figures for every vector of the estimate deck: 1 fF for each capacitance, 100 uA, 1 mS and
+    0.5 V for each current, g_m and threshold, and each state's outputs where that state puts them."""
+    levels = {"precharged": (1.98, 1.98), "start": (1.98, 1.98), "metastable": (0.9, 0.9), "decided": (0.0, 1.98)}
+    figures = {}
+    for name in re.findall(r"^let (\S+) =", estimates.bench(cells, CORNER), re.MULTILINE):
+        state, kind, rest = name.split("_", 2)
+        if kind == "v":
+            figures[name] = (voltages.get(name, levels[state][rest == "qb"]),)
+        else:
+            figures[name] = ({"id": 1e-4, "gm": 1e-3, "vth": -0.5}.get(rest, 1e-15),)
+    return figures
+
+
+def test_output_capacitance_counts_every_terminal(sizing):
+    cells = netlist.render(sizing)
+    estimate = estimates.extract(synthetic(cells), cells, CORNER)
+    # on qa: 7 gates (latch_nb, latch_pb, buffer_na, buffer_pa) of 4 terms and 5 drains
+    # (latch_na, latch_pa, precharge_a) of 3 terms
+    assert estimate.c_load == pytest.approx(43e-15)
+    assert estimate.vt_p == pytest.approx(0.5)
+    assert estimate.i_tail == pytest.approx(2e-4)
+    assert estimate.beta_input == pytest.approx((2e-3) ** 2 / (2 * 2e-4))
+
+
+def test_missing_vector(sizing):
+    cells = netlist.render(sizing)
+    figures = synthetic(cells)
+    index = next(index for index, device in enumerate(estimates.devices(cells, "xdut."))
+                 if device.name == "Xlatch_pa_1")
+    del figures[estimates.vector("metastable", index, "gm")]
+    with pytest.raises(EstimateError, match=r"printed metastable_\d+_gm \(gm of m.xdut.xlatch_pa_1.* 0 times"):
+        estimates.extract(figures, cells, CORNER)
+
+
+def test_state_not_reached(sizing):
+    cells = netlist.render(sizing)
+    figures = synthetic(cells, decided_v_qa=1.2)
+    with pytest.raises(EstimateError, match="qa is at 1.2 V in the decided state, not below 10 % of VDD"):
+        estimates.extract(figures, cells, CORNER)
+
+
+def test_no_tail_current(sizing):
+    cells = netlist.render(sizing)
+    figures = synthetic(cells)
+    for index, device in enumerate(estimates.devices(cells, "xdut.")):
+        if device.name.startswith("Xtail_"):
+            figures[estimates.vector("start", index, "id")] = (0.0,)
+    estimate = estimates.extract(figures, cells, CORNER)
+    with pytest.raises(EquationError, match="i_tail = 0.0 must be a positive number"):
+        estimate.delay
+
+
+def test_cell_without_devices():
+    with pytest.raises(EstimateError, match="no nfet_01v8 or pfet_01v8 instance"):
+        estimates.extract({}, ".subckt sense_amp BL BLB EN OUT OUTB VDD VSS\n.ends sense_amp\n", CORNER)
