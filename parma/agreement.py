@@ -704,7 +704,7 @@ def _ratios(sizing, term):
 
 def render_doc(sizings, provenance_text, plot_name):
     corners = sorted({point.corner for sizing in sizings for point in sizing.points})
-    modes = ", ".join(f"VDD{value * 1e3:+.0f} mV" if value else "VDD"
+    modes = ", ".join(f"VDD − {-value * 1e3:.0f} mV" if value else "VDD"
                       for value in sorted({point.common_mode for sizing in sizings for point in sizing.points}))
     predicted = [term for term in TERMS if term.predicted]
     lines = [
@@ -794,7 +794,8 @@ def render_doc(sizings, provenance_text, plot_name):
                           ratio_rows)
     weights = []
     for sizing in sizings:
-        values = [point.simulated["latch_vt"] / (MISMATCH * point.nominal.vt["latch_n"]) for point in sizing.points]
+        values = [point.simulated["latch_vt"] / (MISMATCH * point.nominal.vt["latch_n"] * 1e3)
+                  for point in sizing.points]
         weights.append(f"{min(values):.2f} to {max(values):.2f} on {sizing.name}")
     lines += [
         "The threshold of the latch NMOS pair moves the trip point by a weight that equation (17)",

@@ -354,3 +354,12 @@ def test_current_source_adds_four_percent(tmp_path):
         assert abs(before) > 1e-6
         assert after / before - 1 == pytest.approx(0.04, abs=0.002), name
     assert result["input_channel"] == pytest.approx(-result["input_before"], rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_page_gives_latch_threshold_weight(order):
+    # 8% of 625 mV is 50 mV, so simulated trip points of 100 and 25 mV are weights of 2 and 0.5
+    points = [point(-0.5, {"latch_vt": 0.5}), point(-0.1, {"latch_vt": 2.0})]
+    page = agreement.render_doc([Sizing(Path("x.toml"), tuple(points[::order]))], "a test", "plot.png")
+    assert "the simulations give 0.50 to 2.00 on x." in " ".join(page.split())
+    assert "input common modes of VDD − 500 mV, VDD − 100 mV." in " ".join(page.split())
