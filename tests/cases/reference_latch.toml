@@ -1,5 +1,5 @@
 # Reference sizing of the offset equation study. The input pair has about four times the
-# current factor of the latch NMOS pair (finger width 3 um on both, L of 0.15 um against 0.65 um),
+# current factor of the latch NMOS pair (finger width 3 um on both, L of 0.15 um against 0.7 um),
 # so an exchange of the two pairs' current factors in the offset equations moves the
 # current-factor terms by about a factor of two. The other devices are those of
 # designs/sense_amp.toml.
@@ -19,12 +19,12 @@ nf = 2
 
 [device.latch_na]
 w = 3.0
-l = 0.65
+l = 0.7
 nf = 2
 
 [device.latch_nb]
 w = 3.0
-l = 0.65
+l = 0.7
 nf = 2
 
 [device.latch_pa]
