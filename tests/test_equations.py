@@ -6,22 +6,22 @@ from parma import equations
 from parma.equations import EquationError, Latch, Mismatch
 
 # figures of tests/cases/reference_latch.toml at tt_1v98, V_I = VDD - 0.2 V, from its nominal
-# transient in `parma agreement`
-REFERENCE = Latch(ka_tm=0.2533, kb=1.3561e10, c=1.2117e-15, beta_input=8.574e-3, beta_latch=2.076e-3)
+# transient in `make agreement`
+REFERENCE = Latch(ka_tm=0.2575, kb=1.3662e10, c=1.0972e-15, beta_input=8.574e-3, beta_latch=1.940e-3)
 
 
 def test_equation_17_by_hand():
-    # sqrt(C kB / (2 beta_I)) = sqrt(1.2117e-15 * 1.3561e10 / 0.017148) = sqrt(9.5823e-4) = 30.955 mV
-    assert equations.regeneration_term(REFERENCE) == pytest.approx(30.955e-3, rel=1e-3)
-    # input pair: 1/2 * 0.08 * 253.3 mV = 10.132 mV
-    assert equations.offset(REFERENCE, Mismatch(input_beta=0.08)) == pytest.approx(10.132e-3, rel=1e-3)
-    # latch NMOS pair: 0.08 * 30.955 mV = 2.476 mV; with beta_N in place of beta_I it would be 5.03 mV
-    assert equations.offset(REFERENCE, Mismatch(latch_beta=0.08)) == pytest.approx(2.476e-3, rel=1e-3)
-    # load: both, 12.608 mV
-    assert equations.offset(REFERENCE, Mismatch(load=0.08)) == pytest.approx(12.608e-3, rel=1e-3)
+    # sqrt(C kB / (2 beta_I)) = sqrt(1.0972e-15 * 1.3662e10 / 0.017148) = sqrt(8.7416e-4) = 29.566 mV
+    assert equations.regeneration_term(REFERENCE) == pytest.approx(29.566e-3, rel=1e-3)
+    # input pair: 1/2 * 0.08 * 257.5 mV = 10.300 mV
+    assert equations.offset(REFERENCE, Mismatch(input_beta=0.08)) == pytest.approx(10.300e-3, rel=1e-3)
+    # latch NMOS pair: 0.08 * 29.566 mV = 2.365 mV; with beta_N in place of beta_I it would be 4.97 mV
+    assert equations.offset(REFERENCE, Mismatch(latch_beta=0.08)) == pytest.approx(2.365e-3, rel=1e-3)
+    # load: both, 12.665 mV
+    assert equations.offset(REFERENCE, Mismatch(load=0.08)) == pytest.approx(12.665e-3, rel=1e-3)
     # thresholds pass with a weight of 1
     assert equations.offset(REFERENCE, Mismatch(input_vt=0.0584)) == pytest.approx(0.0584, rel=1e-9)
-    assert equations.offset(REFERENCE, Mismatch(latch_vt=0.0494)) == pytest.approx(0.0494, rel=1e-9)
+    assert equations.offset(REFERENCE, Mismatch(latch_vt=0.0491)) == pytest.approx(0.0491, rel=1e-9)
 
 
 @pytest.mark.parametrize("mismatch", [Mismatch(input_beta=1e-3), Mismatch(latch_beta=1e-3), Mismatch(load=1e-3),
