@@ -1,9 +1,6 @@
 import math
-import multiprocessing
 import os
 import re
-import sys
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +9,7 @@ from spicelib import RawRead
 
 from parma import design as design_module
 from parma import equations, netlist, report, sim
+from parma import workers as workers_module
 from parma.errors import ParmaError, SimError
 from parma.fit import FitError, square_law, steepest_window
 
@@ -610,10 +608,6 @@ def _folder_name(common_mode):
     return f"cm{common_mode * 1e3:+04.0f}mV"
 
 
-def _progress(done, total):
-    print(f"agreement: {done} of {total} points done", file=sys.stderr, flush=True)
-
-
 def study(designs=DESIGNS, corners=CORNERS, common_modes=COMMON_MODES, workers=None, runs=RUNS):
     """Runs every point of every sizing as its own ngspice process, workers at a time."""
     designs = [Path(path) for path in designs]
@@ -642,24 +636,7 @@ def study(designs=DESIGNS, corners=CORNERS, common_modes=COMMON_MODES, workers=N
     runs = Path(runs)
     jobs = [Job(path, corner, common_mode, runs / path.stem / corner / _folder_name(common_mode))
             for path in designs for corner in corners for common_mode in common_modes]
-    results = {}
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = {pool.submit(run_point, job): job for job in jobs}
-        pending = set(futures)
-        try:
-            while pending:
-                done, pending = wait(pending, return_when=FIRST_COMPLETED)
-                failed = [future for future in done if future.exception()]
-                if failed:
-                    raise failed[0].exception()
-                for future in done:
-                    results[futures[future]] = future.result()
-                _progress(len(results), len(jobs))
-        except BaseException:
-            for future in pending:
-                future.cancel()
-            raise
+    results = dict(zip(jobs, workers_module.run_all(run_point, jobs, workers, ("agreement", "points"))))
     return tuple(Sizing(path, tuple(results[job] for job in jobs if job.design == path)) for path in designs)
 
 
@@ -684,16 +661,10 @@ def summary(sizings):
 
 # the page
 
-def _shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def provenance(sizings, command, run_name, revision, literal=False):
-    quote = (lambda text: f"``{text}``") if literal else (lambda text: text)
-    name = quote(run_name) if run_name == command else f"{quote(run_name)} ({quote(command)})"
-    designs = ", ".join(quote(_shown(sizing.design)) for sizing in sizings)
-    return f"{name}, git commit {revision}, sizings {designs}"
+    quote = report.quoter(literal)
+    designs = ", ".join(quote(report.shown(sizing.design)) for sizing in sizings)
+    return f"{report.run_label(command, run_name, literal)}, git commit {revision}, sizings {designs}"
 
 
 def _ratios(sizing, term):
@@ -776,7 +747,7 @@ def render_doc(sizings, provenance_text, plot_name):
     for sizing in sizings:
         comparisons = sizing.comparisons()
         within = sum(comparison.agrees for comparison in comparisons)
-        summary_rows.append([f"``{_shown(sizing.design)}``", f"{within} of {len(comparisons)}", f"{sizing.share:.0%}",
+        summary_rows.append([f"``{report.shown(sizing.design)}``", f"{within} of {len(comparisons)}", f"{sizing.share:.0%}",
                              "yes" if sizing.meets else "no"])
     lines += report.table(f"Points within {TOLERANCE:.0%}", ["Sizing", "Points", "Share", f"Meets {TARGET:.0%}"],
                           summary_rows)
@@ -807,7 +778,7 @@ def render_doc(sizings, provenance_text, plot_name):
     ]
 
     for sizing in sizings:
-        title = f"Sizing ``{_shown(sizing.design)}``"
+        title = f"Sizing ``{report.shown(sizing.design)}``"
         lines += [title, "-" * len(title), ""]
         rows = []
         for point in sizing.points:
@@ -890,10 +861,7 @@ def render_plot(sizings, provenance_text, path):
         axis.set_title(f"{sizing.name}: {sizing.share:.0%} within {TOLERANCE:.0%}", fontsize=9)
         axis.legend(fontsize=6, loc="upper left")
         axis.grid(alpha=0.3, which="both")
-    figure.suptitle(provenance_text, fontsize=7, wrap=True)
-    figure.tight_layout()
-    figure.savefig(path, format="png", dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
+    report.save_figure(figure, provenance_text, path)
 
 
 def write(sizings, command, run_name, doc=DOC):

@@ -659,10 +659,7 @@ def render_plot(result, provenance_text, path):
             axis.set_ylim(bottom=0)
             axis.grid(alpha=0.3)
 
-    figure.suptitle(provenance_text, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, format="png", dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
+    report.save_figure(figure, provenance_text, path, fontsize=8)
 
 
 

@@ -1,12 +1,10 @@
 import hashlib
 import math
-import multiprocessing
 import os
 import re
 import resource
-import sys
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from functools import partial
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 from scipy import stats
 
 from parma import report, sim
+from parma import workers as workers_module
 from parma.errors import ParmaError, SimError
 
 ROOT = sim.ROOT
@@ -305,12 +304,6 @@ def _corners(names):
     return names
 
 
-def _progress(before, done, total):
-    step = max(total // 10, 1)
-    if done // step > before // step or done == total:
-        print(f"mc: {done} of {total} runs done", file=sys.stderr, flush=True)
-
-
 def run(netlist=NETLIST, corners=CORNERS, samples=SAMPLES, first_seed=FIRST_SEED, workers=None, runs=RUNS,
         limits=LIMITS, bench=BENCH):
     """Runs every sample at every corner as its own ngspice process, workers at a time."""
@@ -329,27 +322,9 @@ def run(netlist=NETLIST, corners=CORNERS, samples=SAMPLES, first_seed=FIRST_SEED
     runs = Path(runs)
     jobs = [Job(corner, index, first_seed + index, runs / corner / str(first_seed + index))
             for index in range(samples) for corner in corners]
-    # spawned workers hold no copy of the caller's threads or open files
-    context = multiprocessing.get_context("spawn")
-    results = {}
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = {pool.submit(run_sample, job, bench_text, cells): job for job in jobs}
-        pending = set(futures)
-        try:
-            while pending:
-                done, pending = wait(pending, return_when=FIRST_COMPLETED)
-                failed = sorted((future for future in done if future.exception()),
-                                key=lambda future: (futures[future].index, futures[future].corner))
-                if failed:
-                    raise failed[0].exception()
-                before = len(results)
-                for future in done:
-                    results[futures[future]] = future.result()
-                _progress(before, len(results), len(jobs))
-        except BaseException:
-            for future in pending:
-                future.cancel()
-            raise
+    samples_run = workers_module.run_all(partial(run_sample, bench=bench_text, cells=cells), jobs, workers,
+                                         ("mc", "runs"))
+    results = dict(zip(jobs, samples_run))
 
     per_corner = tuple(CornerResult(corner, tuple(results[job] for job in jobs if job.corner == corner),
                                     bounds[corner]) for corner in corners)
@@ -371,16 +346,10 @@ def summary(result):
     return lines
 
 
-def _shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def provenance(result, command, run_name, revision, literal=False):
-    quote = (lambda text: f"``{text}``") if literal else (lambda text: text)
-    name = quote(run_name) if run_name == command else f"{quote(run_name)} ({quote(command)})"
-    return (f"{name}, git commit {revision}, netlist {quote(_shown(result.netlist))} (sha256 {result.digest}), "
-            f"bench {quote(_shown(result.bench))} (sha256 {result.bench_digest}), "
+    quote = report.quoter(literal)
+    return (f"{report.run_label(command, run_name, literal)}, git commit {revision}, netlist {quote(report.shown(result.netlist))} (sha256 {result.digest}), "
+            f"bench {quote(report.shown(result.bench))} (sha256 {result.bench_digest}), "
             f"{result.samples} samples at each corner, {report.seed_text(result.seeds)}")
 
 
@@ -397,7 +366,7 @@ def _row_name(name, stretch):
 
 
 def _netlist_text(result):
-    shown = _shown(result.netlist)
+    shown = report.shown(result.netlist)
     if Path(result.netlist).resolve() == NETLIST:
         return (f"the netlist that ``{SIGNOFF_COMMAND}`` extracts from the layout (``{shown}``). ``make mc``"
                 f" builds the layout and extracts it before the run, so the netlist is that of the commit"
@@ -415,7 +384,7 @@ def _seed_sentence(result):
 
 def render_doc(result, provenance_text, plot_name):
     names = ", ".join(corner.corner for corner in result.corners)
-    limits_file = _shown(result.limits_path)
+    limits_file = report.shown(result.limits_path)
     offset_rows, limit_rows, cost_rows = [], [], []
     for corner in result.corners:
         offset, cpu, steps = corner.offset, corner.cpu, corner.steps
@@ -447,12 +416,12 @@ def render_doc(result, provenance_text, plot_name):
         "Method",
         "------",
         "",
-        f"Every sample is one ngspice run of ``{_shown(result.bench)}``, the bench that sign-off runs, on",
+        f"Every sample is one ngspice run of ``{report.shown(result.bench)}``, the bench that sign-off runs, on",
         f"{_netlist_text(result)}. The kit's mismatch is switched on (MC_MM_SWITCH = 1) and",
         "``.option seed`` is set to the seed of the sample, so the run keeps one mismatch sample over",
         f"the whole ramp. The seeds are {report.seed_text(result.seeds).removeprefix('seeds ')} at every corner.",
         _seed_sentence(result),
-        f"Each run uses one thread and has its own folder ``{_shown(result.runs)}/CORNER/SEED``. A sample that",
+        f"Each run uses one thread and has its own folder ``{report.shown(result.runs)}/CORNER/SEED``. A sample that",
         "fails or prints no offset fails the whole run, and nothing is written.",
         "",
         "The sigma is the sample standard deviation with n − 1 in the denominator. Its 95% confidence",
@@ -521,10 +490,7 @@ def render_plot(result, provenance_text, path):
     for axis in list(axes.flat)[count:]:
         axis.set_visible(False)
 
-    figure.suptitle(provenance_text, fontsize=7, wrap=True)
-    figure.tight_layout()
-    figure.savefig(path, format="png", dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
+    report.save_figure(figure, provenance_text, path)
 
 
 def write(result, command, run_name, doc=DOC):

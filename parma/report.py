@@ -17,6 +17,21 @@ def commit():
     return f"{head} with uncommitted changes" if changes else head
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def quoter(literal):
+    return (lambda text: f"``{text}``") if literal else (lambda text: text)
+
+
+def run_label(command, run_name, literal=False):
+    """The run's name, followed by its command where the two differ."""
+    quote = quoter(literal)
+    return quote(run_name) if run_name == command else f"{quote(run_name)} ({quote(command)})"
+
+
 def seed_text(seeds):
     seeds = sorted(seeds)
     if seeds == list(range(seeds[0], seeds[0] + len(seeds))):
@@ -55,3 +70,14 @@ def write_together(files):
         for staging, _ in staged:
             staging.unlink(missing_ok=True)
     return tuple(path for _, path in staged)
+
+
+def save_figure(figure, title, path, fontsize=7):
+    """Titles a matplotlib figure with the run that made it and writes it as PNG without a
+    software stamp, so that the same run gives the same file."""
+    from matplotlib import pyplot
+
+    figure.suptitle(title, fontsize=fontsize, wrap=True)
+    figure.tight_layout()
+    figure.savefig(path, format="png", dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
