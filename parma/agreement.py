@@ -259,7 +259,7 @@ def _saved(fingers):
 
 def bench(design, cells, vdd, common_mode):
     """The deck of one common-mode point: threshold and current-factor probes, the nominal transient
-    and a bisection of the trip point with no mismatch and with each term's mismatch."""
+    and a bisection of the trip point with each term's mismatch in turn."""
     body, fingers = instrument(cells)
     current = "+".join(_bsim(finger.name, finger.model, "id")
                        for finger in fingers if finger.pair == "latch_n" and finger.side == "a")
@@ -317,8 +317,7 @@ def bench(design, cells, vdd, common_mode):
         "set full = \"$&full\"",
     ]
     for term in TERMS:
-        lines += ["", *[line for line in _set_term(term, fingers, 1)], *_bisection(term.name),
-                  *_set_term(term, fingers, 0)]
+        lines += ["", *_set_term(term, fingers, 1), *_bisection(term.name), *_set_term(term, fingers, 0)]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
 
