@@ -17,6 +17,7 @@ LAYERS = {
     "met1_label": (68, 5), "met1_pin": (68, 16), "met2_label": (69, 5), "met2_pin": (69, 16),
 }
 VIA = 150
+DEVICE_PROPERTY = 1
 LICON_PITCH = 340
 IMPLANT_SPACE = 380
 MCON_PITCH = 360
@@ -34,6 +35,7 @@ class Plan:
     shapes: dict         # layer to list of Box
     labels: list         # (layer, text, x, y)
     instances: list      # (DeviceCell, x, y) of the cell origin
+    names: list          # design device of each instance, or "dummy"
 
     def box(self):
         boxes = [self.after.box]
@@ -71,6 +73,7 @@ class Drawer:
         self.shapes = {}
         self.labels = []
         self.instances = []
+        self.names = []
 
     def add(self, layer, box):
         self.shapes.setdefault(layer, []).append(box)
@@ -93,6 +96,7 @@ class Drawer:
                 gate = row.y + row.gate_y(strip)
                 for finger in strip.fingers:
                     self.instances.append((finger.cell, finger.x, gate - finger.cell.gate_y))
+                    self.names.append(finger.device)
 
     def rings(self):
         p = self.placement
@@ -283,7 +287,8 @@ def plan(design):
     routing = route(rows)
     after = stack(rows, routing.extra)
     drawer = Drawer(rows, after, routing).draw()
-    return Plan(design, rows, before, after, routing, drawer.shapes, drawer.labels, drawer.instances)
+    return Plan(design, rows, before, after, routing, drawer.shapes, drawer.labels, drawer.instances,
+                drawer.names)
 
 
 def boxes(design):
@@ -312,8 +317,10 @@ def _write_gds(result, devices_gds, out_path):
         if (drawn.left, drawn.bottom, drawn.right, drawn.top) != (model.x0, model.y0, model.x1, model.y1):
             raise LayoutError(f"cell {cell.name} from magic does not match the geometry model: "
                               f"{drawn} against {model}")
-    for cell, x, y in result.instances:
-        top.insert(db.CellInstArray(layout.cell(cell.name).cell_index(), db.Trans(x, y)))
+    # each instance carries its device name as GDS property 1, which the ring check reads
+    for (cell, x, y), name in zip(result.instances, result.names):
+        properties = layout.properties_id([(DEVICE_PROPERTY, name)])
+        top.insert(db.CellInstArray(layout.cell(cell.name).cell_index(), db.Trans(x, y)), properties)
 
     for name, items in result.shapes.items():
         layer = layout.layer(*LAYERS[name])
