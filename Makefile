@@ -5,7 +5,7 @@ INSTALLED = $(VENV)/installed
 CELL ?= sense_amp
 DESIGN ?= designs/$(CELL).toml
 
-.PHONY: design test venv netlist layout signoff built clean fit mc agreement
+.PHONY: design test venv netlist layout check-ring signoff built clean fit mc agreement weights
 
 # the main job on the default specification
 design: netlist layout signoff
@@ -28,6 +28,10 @@ netlist: $(INSTALLED)
 layout: $(INSTALLED)
 	$(PARMA) layout --design $(DESIGN) --out build/gds/$(CELL).gds
 
+# the P+ guard ring on VSS around the input and latch NMOS pairs, which extraction cannot see
+check-ring: layout
+	$(PARMA) check-ring --gds build/gds/$(CELL).gds --cell $(CELL)
+
 # views built from source into build/, for the sign-off's comparison with the committed ones
 built: $(INSTALLED)
 	$(PARMA) netlist --design $(DESIGN) --out build/cells/$(CELL).spice
@@ -49,6 +53,11 @@ mc: built
 # is 1 when a sizing misses the agreement target, after the page is written
 agreement: $(INSTALLED)
 	$(PARMA) agreement --doc doc/agreement.rst --run-name 'make agreement' $(if $(WORKERS),--workers $(WORKERS))
+
+# offset weight of each matched device at the typical corners, schematic against the netlist extracted from the built layout
+weights: built
+	signoff extract signoff/$(CELL).toml
+	$(PARMA) weights --schematic cells/$(CELL).spice --extracted build/extracted/$(CELL).spice --design $(DESIGN) --run-name 'make weights' $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +10,7 @@ from spicelib import RawRead
 from parma import design as design_module
 from parma import equations, netlist, report, sim
 from parma import workers as workers_module
+from parma.bisection import Bisection
 from parma.errors import ParmaError, SimError
 from parma.fit import FitError, square_law, steepest_window
 
@@ -32,6 +33,7 @@ EN_EDGE_S = 20e-12
 STOP_S = 1.2e-9
 LONG_STOP_S = 4e-9
 MAX_STEP_S = 5e-12
+TRIP = Bisection("agreement", RANGE_V, STEPS, (STOP_S, LONG_STOP_S), MAX_STEP_S)
 
 PAIRS = ("input", "latch_n", "latch_p", "precharge")
 DEVICE = {"input": "input_{}", "latch_n": "latch_n{}", "latch_p": "latch_p{}", "precharge": "precharge_{}"}
@@ -65,7 +67,7 @@ TERMS = (
     Term("precharge_vt", "precharge", "vt", False),
 )
 
-INSTANCE = re.compile(r"^X(input|latch_n|latch_p|precharge)_?([ab])_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+)( .*)?$")
+FINGER = re.compile(r"^X(input|latch_n|latch_p|precharge)_?([ab])_(\d+)$")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
 
@@ -109,18 +111,20 @@ def instrument(cells):
     for line in lines[heads[0] + 1:]:
         if line.lower().startswith(".ends"):
             break
-        match = INSTANCE.match(line)
+        instance = netlist.Instance.parse(line)
+        match = instance and FINGER.match(instance.name)
         if not match:
             body.append(line)
             continue
-        pair, side, index, drain, gate, source, bulk, model, rest = match.groups()
-        finger = Finger(pair, side, int(index), model, drain)
+        pair, side, index = match.groups()
+        finger = Finger(pair, side, int(index), instance.model, instance.drain)
         fingers.append(finger)
+        gate = instance.gate
         if gates.setdefault((pair, side), gate) != gate:
             raise AgreementError(f"the fingers of {pair}_{side} have their gates on {gates[(pair, side)]} and {gate}")
-        body += [f"X{finger.name} {finger.name}_d {pair}_{side}_g {source} {bulk} {model}{rest or ''}",
-                 f"Vsense_{finger.name} {drain} {finger.name}_d 0",
-                 f"Fbeta_{finger.name} {drain} {source} Vsense_{finger.name} 0"]
+        body += [replace(instance, name=f"X{finger.name}", drain=f"{finger.name}_d", gate=f"{pair}_{side}_g").line(),
+                 f"Vsense_{finger.name} {instance.drain} {finger.name}_d 0",
+                 f"Fbeta_{finger.name} {instance.drain} {instance.source} Vsense_{finger.name} 0"]
     else:
         raise AgreementError("the cell has no .ends line")
 
@@ -191,61 +195,9 @@ def _set_term(term, fingers, sign):
     return lines
 
 
-def _decision(stop):
-    return [
-        f"  tran {MAX_STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}",
-        "  let last = length(time) - 1",
-        "  let swing = v(out)[last] - v(outb)[last]",
-        "  set swing = \"$&swing\"",
-        "  destroy all",
-    ]
-
-
 def _bisection(name):
-    # a split near the trip point can take long to decide, so an undecided one is run again longer
-    return [
-        f"* trip point of {name}",
-        "let failed = 0",
-        f"let lo = {-RANGE_V}",
-        f"let hi = {RANGE_V}",
-        "let step = 0",
-        f"while step lt {STEPS}",
-        "  let split = (lo + hi) / 2",
-        "  let half = split / 2",
-        "  let minus = -split / 2",
-        "  alter vbl dc = $&half",
-        "  alter vblb dc = $&minus",
-        *_decision(STOP_S),
-        "  if abs($swing) lt $full",
-        *_decision(LONG_STOP_S),
-        "  end",
-        "  if abs($swing) lt $full",
-        f"    echo \"agreement: no decision for {name} at a split of $&split V\"",
-        "    let failed = 1",
-        "    break",
-        "  end",
-        "  if $swing gt 0",
-        "    let hi = split",
-        "  else",
-        "    let lo = split",
-        "  end",
-        "  let step = step + 1",
-        "end",
-        "if failed eq 0",
-        f"  if hi ge {RANGE_V}",
-        f"    echo \"agreement: the trip point of {name} lies above {RANGE_V * 1e3:g} mV\"",
-        "    let failed = 1",
-        "  end",
-        f"  if lo le {-RANGE_V}",
-        f"    echo \"agreement: the trip point of {name} lies below {-RANGE_V * 1e3:g} mV\"",
-        "    let failed = 1",
-        "  end",
-        "end",
-        "if failed eq 0",
-        f"  let trip_{name}_mv = (lo + hi) / 2 * 1e3",
-        f"  print trip_{name}_mv",
-        "end",
-    ]
+    return TRIP.lines(name, ["  let half = split / 2", "  let minus = -split / 2",
+                             "  alter vbl dc = $&half", "  alter vblb dc = $&minus"])
 
 
 def _saved(fingers):
@@ -313,8 +265,7 @@ def bench(design, cells, vdd, common_mode):
         "destroy all",
         "let c_load = $c_load",
         "print c_load",
-        f"let full = {vdd / 2:g}",
-        "set full = \"$&full\"",
+        *TRIP.full(vdd),
     ]
     for term in TERMS:
         lines += ["", *_set_term(term, fingers, 1), *_bisection(term.name), *_set_term(term, fingers, 0)]
@@ -508,7 +459,7 @@ def run_point(job):
         raise AgreementError(f"{job}: {error}") from None
 
     output = result.log.read_text(errors="replace")
-    reasons = [line.strip() for line in output.splitlines() if line.startswith("agreement:")]
+    reasons = TRIP.failures(output)
     if reasons:
         raise AgreementError(f"{job}: {reasons[0]} (log {result.log})")
     figures = {}

@@ -27,6 +27,17 @@ def _area(args):
         print(f"{name}: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
 
 
+def _check_ring(args):
+    from parma import ringcheck
+    count, findings = ringcheck.check(args.gds, args.cell)
+    for finding in findings:
+        print(f"check-ring: FAIL: {finding}")
+    if findings:
+        return 1
+    print(f"check-ring: closed VSS guard ring of tap, li1 and met1 around {count} matched devices")
+    return 0
+
+
 def _fit(args):
     from parma import fit
     first_seed = fit.FIRST_SEED if args.first_seed is None else args.first_seed
@@ -77,6 +88,27 @@ def _agreement(args):
     return 0 if all(sizing.meets for sizing in sizings) else 1
 
 
+def _weights(args):
+    import time
+    from parma import weights
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    start = time.monotonic()
+    result = weights.run(args.schematic, args.extracted, args.design, corners, args.shift_mv, args.workers, args.runs)
+    command = (f"parma weights --schematic {args.schematic} --extracted {args.extracted} --design {args.design} "
+               f"--corners {','.join(corners)} --shift-mv {args.shift_mv:g}")
+    print(weights.provenance(command, args.run_name or command))
+    for corner in corners:
+        print("\n".join(["", *weights.table(result, corner)]))
+    print(f"{len(result.trips)} runs in {time.monotonic() - start:.0f} s")
+
+
+def _wiring(args):
+    from parma import wiring
+    nets = [name.strip() for name in args.nets.split(",") if name.strip()]
+    for line in wiring.table(wiring.wiring(wiring.capacitors(args.netlist), nets)):
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="parma", description="Sizes and proves a sense amplifier on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,6 +127,11 @@ def main(argv=None):
     area = commands.add_parser("area", help="print the layout's bounding box without drawing it")
     area.add_argument("--design", default="designs/sense_amp.toml")
     area.set_defaults(run=_area)
+
+    ring = commands.add_parser("check-ring", help="check the VSS guard ring around the matched NMOS devices of a GDS")
+    ring.add_argument("--gds", default="build/gds/sense_amp.gds")
+    ring.add_argument("--cell", default="sense_amp", help="top cell to check")
+    ring.set_defaults(run=_check_ring)
 
     fit = commands.add_parser("fit", help="fit the pair mismatch coefficients to Monte Carlo runs of the kit")
     fit.add_argument("--samples", type=int, default=500, help="Monte Carlo samples of each size")
@@ -127,6 +164,22 @@ def main(argv=None):
     study.add_argument("--doc", help="write the page of the study here, with its plot beside it as PNG")
     study.add_argument("--run-name", help="how the page names the run (default: the command)")
     study.set_defaults(run=_agreement)
+
+    weights = commands.add_parser("weights", help="offset weight of each matched device, schematic against extracted")
+    weights.add_argument("--schematic", default="cells/sense_amp.spice")
+    weights.add_argument("--extracted", default="build/extracted/sense_amp.spice")
+    weights.add_argument("--design", default="designs/sense_amp.toml", help="sizing that gives the finger counts")
+    weights.add_argument("--corners", default="tt_1v62,tt_1v98", help="comma-separated corner names")
+    weights.add_argument("--shift-mv", type=float, default=20.0, help="how far each device's gate is moved below its net")
+    weights.add_argument("--workers", type=int, help="ngspice runs at a time (default: the CPU count)")
+    weights.add_argument("--runs", default="build/weights", help="folder for the run folder of each device")
+    weights.add_argument("--run-name", help="how the output names the run (default: the command)")
+    weights.set_defaults(run=_weights)
+
+    wiring = commands.add_parser("wiring", help="wiring capacitance of nets of an extracted netlist")
+    wiring.add_argument("--netlist", default="build/extracted/sense_amp.spice")
+    wiring.add_argument("--nets", default="qa,qb,s", help="comma-separated net names")
+    wiring.set_defaults(run=_wiring)
 
     args = parser.parse_args(argv)
     try:

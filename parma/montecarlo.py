@@ -284,13 +284,13 @@ def _digest(text):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
-def _count(value, name, least):
+def checked_count(value, name, least):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise MonteCarloError(f"the {name} must be a whole number of at least {least}, not {value!r}")
     return value
 
 
-def _corners(names):
+def checked_corners(names):
     names = list(names)
     if not names:
         raise MonteCarloError("no corner was given")
@@ -307,10 +307,10 @@ def _corners(names):
 def run(netlist=NETLIST, corners=CORNERS, samples=SAMPLES, first_seed=FIRST_SEED, workers=None, runs=RUNS,
         limits=LIMITS, bench=BENCH):
     """Runs every sample at every corner as its own ngspice process, workers at a time."""
-    corners = _corners(corners)
-    _count(samples, "sample count", LEAST_SAMPLES)
-    _count(first_seed, "first seed", 1)
-    workers = _count(os.cpu_count() if workers is None else workers, "worker count", 1)
+    corners = checked_corners(corners)
+    checked_count(samples, "sample count", LEAST_SAMPLES)
+    checked_count(first_seed, "first seed", 1)
+    workers = checked_count(os.cpu_count() if workers is None else workers, "worker count", 1)
     bounds = read_limits(corners, limits)
     netlist = Path(netlist)
     cells = read_netlist(netlist)

@@ -1,5 +1,7 @@
 import os
+import re
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -10,6 +12,33 @@ from parma.errors import ParmaError
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 PORTS = ("BL", "BLB", "EN", "OUT", "OUTB", "VDD", "VSS")
+
+INSTANCE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([^\s=]+)(\s.*)?$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A transistor instance line: X name, drain, gate, source, bulk, model and its parameters."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    parameters: str = ""
+
+    @classmethod
+    def parse(cls, line):
+        """The instance on the line, or None where the line is not a four-terminal X instance."""
+        match = INSTANCE.match(line.rstrip())
+        return cls(*match.groups(default="")) if match else None
+
+    @property
+    def channel(self):
+        return self.drain, self.source
+
+    def line(self):
+        return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model}{self.parameters}"
 
 
 def render(design, template="sense_amp.spice.j2"):
