@@ -4,9 +4,11 @@ Design review
 The findings R1 to R10 come from the design review of the plan, in which concrete cases were worked
 through the plan, some with short ngspice probes. The cases S1 to S4 come from a second reading of
 the plan alone, with nothing simulated. Each of S1 to S4 was then checked here with the shortest
-simulation that shows it, where the part exists. The table gives, for each finding, the failing
-case, its severity, the fix and the test or run that covers it. Where the part that a finding
-concerns is not built yet, the last column names that part and the test that it must bring.
+simulation that shows it, where the part exists. The findings L1 to L5 come from a review of
+the plan's second layout, the second stage of the optimiser and the rows known to be hard. The
+table gives, for each finding, the failing case, its severity, the fix and the test or run that
+covers it. Where the part that a finding concerns is not built yet, the last column names that
+part and the test that it must bring.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +185,65 @@ concerns is not built yet, the last column names that part and the test that it 
        specified delay after EN rises until EN falls, and that both are low while EN is low. The
        Verilog view must model the same.
      - ``tests/test_outputs_precharged.py``.
+   * - L1
+     - A single shared-diffusion row of one pair, such as dummy, A, B, B, A, dummy, cannot be both
+       common centroid and its own mirror image with A and B exchanged at two, four or six fingers.
+       Side A takes both end regions and both end dummies, about 1 fF more on one latch node
+       against an 8% load step of about 0.8 fF.
+     - high
+     - Each matched group of the second layout is two rows of continuous diffusion, the lower the
+       A and B exchange of the upper, with each latch NMOS finger stacked on its input finger, so
+       that the stacked fingers share one width. The first layout, which is still the one drawn,
+       gives every finger its own row broken between qa and qb.
+     - The ``balance`` row at every corner on the extracted netlist, and the mirror test of
+       ``tests/test_layout.py``, which holds every instance's mirror partner and equal wiring on
+       partner nets. Both hold the first layout now, and must hold the second when it replaces it.
+   * - L2
+     - The hand sizing takes 241 fJ on the schematic at tt_1v98, so the 9 fJ left under the
+       250 fJ row is 2.3 fF switched at 1.98 V. The 3 fF allowed on one latch node costs 11.8 fJ
+       and the 0.8 fF of coupling 3.1 fJ, so the layout targets alone give 256 fJ.
+     - high
+     - The layout targets gain the common source (at most 2 fF), the energy rise (at most
+       +25 fJ) and the delay rise (at most +20%). The layout is held to its least wiring, stage 1
+       of the optimiser adds the measured wiring energy to its prediction, and energy is named as
+       the row most likely to stay unmet.
+     - The energy and delay of both views on the cell page (``doc/sense_amp.rst``): +101 fJ at
+       tt_1v98 and +43% at ss_1v62 on the first layout. The second layout is not built yet and
+       must bring its own figures against the targets. ``parma wiring`` gives the wiring of
+       ``qa``, ``qb`` and ``s`` of an extracted netlist.
+   * - L3
+     - An upper 95% bound of 12 mV from 500 samples admits an estimate of 11.37 mV, and a true
+       sigma of 11.37 mV reads above 12 mV in 40 samples with a probability of 0.29. The least-area
+       trial among many noisy estimates is also biased low.
+     - medium
+     - The best few trials are confirmed with 500 samples before one is chosen, and the chosen
+       500-sample sigma must be at most 9.8 mV.
+     - Comes with the optimiser (``parma:optimiser:optuna``), whose tests must hold the 9.8 mV
+       bound on the chosen trial.
+   * - L4
+     - The kit draws a threshold for each instance in the order of expansion, and Magic orders
+       the extracted devices its own way, so seed k gives other draws in the two views. Two
+       independent 40-sample sigmas have a ratio with a standard error of about 16%, so a +10%
+       target reads wrong about one time in four.
+     - medium
+     - The target of the extracted view against the schematic is put on the offset weight of each
+       matched device, the trip-point shift for a 20 mV gate shift with mismatch off, which is
+       deterministic. Sigmas of two views are compared only with 500 samples in each.
+     - ``make weights`` (``parma weights``), with ``tests/test_weights.py`` holding a 10 mV shift
+       of one input gate to a 10 mV shift of the trip point within 0.5 mV. On the first layout
+       (``make weights`` on commit 80a4bc5) the weights of the input and latch NMOS devices agree
+       within 3.2% at tt_1v62 and tt_1v98, and those of the PMOS latch devices, 0.6 mV to 1.3 mV
+       for 20 mV, are 15% to 26% higher extracted.
+   * - L5
+     - The kit's tap rules keep the VSS and VDD taps at least 0.31 µm apart, each with its own
+       rails, so one strip cannot serve both rings. qa and qb rising from the NMOS to the PMOS rows
+       on li1 or met1 would cut the ring that the ring check requires closed, or short to a rail.
+     - medium
+     - Two tap strips side by side, every crossing on met2 with equal via stacks on qa and qb, no
+       other net on tap, li1 or met1 over a ring, and both strips counted in the box mode.
+     - ``make check-ring`` (``parma check-ring``) confirms a closed loop of P+ tap, li1 and met1
+       labelled VSS around every input and latch NMOS finger, and the fault
+       ``guard_ring_removed`` of ``signoff/sense_amp.toml`` must be caught by it.
+       ``tests/test_ringcheck.py`` fails a 5 nm gap on each layer, a finger outside the ring, N+
+       tap and a missing label. DRC and LVS of the sign-off run catch a ring that touches another
+       net.

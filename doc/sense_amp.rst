@@ -171,9 +171,22 @@ between two facing rows, alternating ``qa`` and ``qb``, so that the block is als
 image top to bottom with A and B exchanged.
 
 A P+ guard ring tied to VSS surrounds the NMOS rows, and an N+ guard ring tied to VDD surrounds the
-PMOS rows inside the n-well. Every terminal of a dummy is tied to its own rail. ``parma area``
-returns the bounding box of a sizing from the same placement code without drawing, which the
-optimiser will use as its area estimate.
+PMOS rows inside the n-well. The top side of the N+ ring and the bottom side of the P+ ring are two
+tap strips 0.31 µm apart, each with its own li1 and met1, and every net that leaves a ring crosses
+it on met2. Every terminal of a dummy is tied to its own rail. ``parma area`` returns the bounding
+box of a sizing from the same placement code without drawing, which the optimiser will use as its
+area estimate.
+
+Extraction cannot see a missing guard ring, so ``make check-ring`` reads the built GDS and checks
+that a closed loop of P+ tap, li1 and met1, labelled VSS and outside the n-well, surrounds every
+finger of the input and latch NMOS pairs. Each device instance carries its design device name as
+GDS property 1, which is how the check finds the matched fingers. The fault ``guard_ring_removed``
+draws one side of the ring only, and the check must report it.
+
+The routing channels of this layout make it too large for the area row with any sizing, and
+slow it after extraction. A second layout without channels, with each matched group drawn as two
+rows of continuous diffusion and the latch PMOS rows directly over the latch NMOS rows, is
+planned but not drawn yet.
 
 Testbenches
 -----------
@@ -318,7 +331,64 @@ The energy at tt_1v98 is over its row, and the cell is 121.7 µm² against a row
 (6.39 µm by 19.04 µm). Both stand on ``signoff/pending``. DRC in the kit's KLayout deck and in
 Magic, LVS and extraction pass in the same run. In its extracted netlist the wiring of ``qa`` and
 ``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the common source ``s`` carries
-6.24 fF.
+6.24 fF. ``parma wiring`` gives the same figures from the netlist that ``signoff extract`` wrote
+on commit 80a4bc5, whose layout is unchanged.
+
+The offset weight of a matched device is the shift of the trip point for a 20 mV shift of its
+gate, with mismatch off. It is deterministic in both views, so it shows what extraction does to
+the offset, where two unpaired sigmas of 40 samples cannot. The figures below are from
+``make weights`` on commit 80a4bc5, with the trip point bisected to 0.02 mV at a reltol of 1e-7 on
+the balance bench's circuit. The gates of a device are moved 20 mV below their net, so a positive
+weight means that the device pulls the trip point up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt_1v62 schematic (mV)
+     - tt_1v62 extracted (mV)
+     - tt_1v98 schematic (mV)
+     - tt_1v98 extracted (mV)
+   * - ``input_a``
+     - +20.00
+     - +20.00
+     - +20.00
+     - +20.00
+   * - ``input_b``
+     - −20.00
+     - −19.90
+     - −20.02
+     - −19.88
+   * - ``latch_na``
+     - +39.96
+     - +38.93
+     - +40.33
+     - +40.80
+   * - ``latch_nb``
+     - −32.48
+     - −32.58
+     - −33.79
+     - −34.88
+   * - ``latch_pa``
+     - +0.65
+     - +0.74
+     - +1.06
+     - +1.33
+   * - ``latch_pb``
+     - −0.63
+     - −0.74
+     - −1.07
+     - −1.31
+
+The input and latch NMOS weights of the two views agree within 3.2%. The PMOS latch weights are
+15% to 26% higher extracted, on figures of about 1 mV. A latch NMOS device weighs about twice an
+input device at this common mode. The two latch NMOS weights differ by about 7 mV because BLB is
+held at VDD − 25 mV, so the common mode of BL moves with the sign of the trip-point shift. With no
+shift the trip point reads −0.01 mV and +0.01 mV on the schematic and −1.55 mV and −2.08 mV
+extracted at tt_1v62 and tt_1v98, where the ``balance`` bench gave −1.6 mV and −1.3 mV in the
+sign-off run above. The bench runs at the default reltol of 1e-3 with two EN cycles a step, and
+the weights deck at 1e-7 with one transient a step, and the difference has not been split
+between the two.
 
 The offset rows were judged in the sign-off run of ``.ci/run`` on commit ce6214f in a clean
 clone, on two cores, with 40 mismatch samples (seeds 1 to 40) at each corner on the extracted
