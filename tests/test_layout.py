@@ -24,6 +24,15 @@ def test_all_minimum_box_before_routing():
     assert area_um2(after) >= area_um2(before)
 
 
+# the second layout's target; the first layout's routing channels take the all-minimum sizing from
+# 44.7 um2 placed to 62.6 um2 routed
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the routing channels of the first layout give 62.6 um2; the second layout is not drawn yet"))
+def test_all_minimum_box_after_routing():
+    _, after = build.boxes(design.load(ALL_MINIMUM))
+    assert area_um2(after) <= 30.0
+
+
 @pytest.mark.parametrize("path", [ALL_MINIMUM, SIZING])
 def test_model_box_equals_drawn_box(path, tmp_path):
     out = tmp_path / "sense_amp.gds"
