@@ -10,6 +10,7 @@ from parma import montecarlo, netlist, report, sim
 from parma import workers as workers_module
 from parma.bisection import Bisection
 from parma.errors import ParmaError, SimError
+from parma.wiring import net_of
 
 ROOT = sim.ROOT
 BALANCE = ROOT / "benches" / "balance.sp"
@@ -20,7 +21,8 @@ SHIFT_MV = 20.0
 VIEWS = ("schematic", "extracted")
 
 # Magic names the extracted instances X0, X1, ..., so a device is found there by its kind, the
-# net of its gate and a net on one of its channel terminals. Dummies have every terminal on a rail.
+# net of its gate and a net on one of its channel terminals. With resistance extracted a terminal
+# lands on a piece <net>__<suffix> of its net. Dummies have every terminal on a rail.
 CONNECTIONS = {
     "input_a": ("bl", "s"),
     "input_b": ("blb", "s"),
@@ -94,8 +96,8 @@ def fingers(instances, device, view, design):
         gate, terminal = CONNECTIONS[device]
         model = design_module.DEVICES[device]
         found = [instance for instance in instances
-                 if instance.model.lower() == model and instance.gate.lower() == gate
-                 and terminal in (net.lower() for net in instance.channel)]
+                 if instance.model.lower() == model and net_of(instance.gate) == gate
+                 and terminal in (net_of(node) for node in instance.channel)]
         wanted = f"no {model} with its gate on {gate} and a channel terminal on {terminal}"
     if not found:
         raise WeightsError(f"{device}: the {view} netlist has {wanted}")
@@ -105,7 +107,7 @@ def fingers(instances, device, view, design):
     if len(found) != design[device].nf:
         raise WeightsError(f"{device}: the design {report.shown(design.source)} gives {design[device].nf} fingers "
                            f"and the {view} netlist has {len(found)}")
-    gates = {instance.gate.lower() for instance in found}
+    gates = {net_of(instance.gate) for instance in found}
     if len(gates) != 1:
         raise WeightsError(f"{device}: the fingers of the {view} netlist have their gates on "
                            f"{', '.join(sorted(gates))}")
@@ -113,17 +115,17 @@ def fingers(instances, device, view, design):
 
 
 def instrument(text, view, design, devices=DEVICES):
-    """The netlist with the gate of every finger of each device moved to a node of its own, which
-    a source Vshift_<device> of 0 V holds below the device's gate net."""
+    """The netlist with the gate of finger k of each device moved to a node <device>_g<k> of its
+    own, which a source Vshift_<device>_<k> of 0 V holds below the node the gate was on."""
     lines, end, instances = _cell(text, view)
+    positions = {id(instance): index for index, instance in instances.items()}
     sources = []
     for device in devices:
         chosen = fingers(list(instances.values()), device, view, design)
-        names = {instance.name for instance in chosen}
-        for index, instance in instances.items():
-            if instance.name in names:
-                lines[index] = replace(instance, gate=f"{device}_g").line()
-        sources.append(f"Vshift_{device} {chosen[0].gate} {device}_g 0")
+        # a source for each finger keeps the gate wiring between the pieces of an R and C netlist
+        for finger, instance in enumerate(chosen):
+            lines[positions[id(instance)]] = replace(instance, gate=f"{device}_g{finger}").line()
+            sources.append(f"Vshift_{device}_{finger} {instance.gate} {device}_g{finger} 0")
     return "\n".join(lines[:end] + sources + lines[end:]) + "\n"
 
 
@@ -143,9 +145,9 @@ def fixture(path=BALANCE):
     return parts[0].rstrip("\n"), duts[0].lower()
 
 
-def bench(device, shift_v, vdd, circuit, dut):
-    """The deck that bisects the trip point with no shift and then with the device's gates
-    shift_v below their net, on the circuit of the balance bench."""
+def bench(device, count, shift_v, vdd, circuit, dut):
+    """The deck that bisects the trip point with no shift and then with the gates of the device's
+    count fingers shift_v below their net, on the circuit of the balance bench."""
     return "\n".join([
         circuit,
         f".option reltol={RELTOL:g}",
@@ -153,7 +155,7 @@ def bench(device, shift_v, vdd, circuit, dut):
         ".control",
         *TRIP.full(vdd),
         *TRIP.lines("nominal", SPLIT),
-        f"alter @v.{dut}.vshift_{device}[dc] = {shift_v:g}",
+        *(f"alter @v.{dut}.vshift_{device}_{finger}[dc] = {shift_v:g}" for finger in range(count)),
         *TRIP.lines("shifted", SPLIT),
         ".endc",
     ]) + "\n"
@@ -184,11 +186,11 @@ class Trip:
         return self.shifted_mv - self.nominal_mv
 
 
-def run_job(job, cells, shift_mv, balance):
+def run_job(job, cells, counts, shift_mv, balance):
     corner = sim.Corner.named(job.corner)
     try:
-        result = sim.run(bench(job.device, shift_mv * 1e-3, corner.vdd, *balance), cells[job.view], corner,
-                         name="weights", folder=job.folder)
+        result = sim.run(bench(job.device, counts[job.device], shift_mv * 1e-3, corner.vdd, *balance),
+                         cells[job.view], corner, name="weights", folder=job.folder)
         failures = TRIP.failures(result.log.read_text(errors="replace"))
         if failures:
             raise WeightsError(f"{failures[0]} (log {result.log})")
@@ -226,8 +228,9 @@ def run(schematic, extracted, design=DESIGN, corners=CORNERS, shift_mv=SHIFT_MV,
     runs = Path(runs)
     jobs = [Job(view, corner, device, runs / view / corner / device)
             for corner in corners for view in VIEWS for device in devices]
-    trips = workers_module.run_all(partial(run_job, cells=cells, shift_mv=shift_mv, balance=balance), jobs, workers,
-                                   ("weights", "runs"))
+    counts = {device: design[device].nf for device in devices}
+    trips = workers_module.run_all(partial(run_job, cells=cells, counts=counts, shift_mv=shift_mv, balance=balance),
+                                   jobs, workers, ("weights", "runs"))
     result = Weights(corners, tuple(devices), shift_mv,
                      {(trip.job.view, trip.job.corner, trip.job.device): trip for trip in trips})
 

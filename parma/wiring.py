@@ -48,12 +48,22 @@ class Wiring:
     couplings: dict
 
 
+def net_of(node):
+    """The net of a node: an R and C netlist splits a net into the node of its bare name and
+    pieces named <net>__<suffix>."""
+    return node.lower().partition("__")[0]
+
+
 def wiring(found, nets=NETS):
-    """The capacitance on each net and between each pair of nets, in F. A capacitor from a net
-    to itself is left out."""
+    """The capacitance on each net and between each pair of nets, in F, summed over the pieces of
+    each net. A capacitor from a net to itself, or between two of its pieces, is left out."""
     nets = tuple(dict.fromkeys(net.lower() for net in nets))
     if not nets:
         raise WiringError("no net was given")
+    pieces = [net for net in nets if "__" in net]
+    if pieces:
+        raise WiringError(f"{', '.join(pieces)}: a name with '__' is a piece of a net, not a net")
+    found = [Capacitor(tuple(net_of(end) for end in capacitor.ends), capacitor.farads) for capacitor in found]
     found = [capacitor for capacitor in found if capacitor.ends[0] != capacitor.ends[1]]
     ended = {end for capacitor in found for end in capacitor.ends}
     missing = [net for net in nets if net not in ended]

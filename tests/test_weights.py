@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "cells" / "sense_amp.spice"
 EXTRACTED = CASES / "extracted_fingers.spice"
+PIECES = CASES / "extracted_fingers_rc.spice"
 SIZING = design.load(ROOT / "designs" / "sense_amp.toml")
 
 
@@ -24,26 +25,41 @@ def gates(text):
 
 # fingers
 
-def test_connections_pick_the_fingers():
-    text = weights.instrument(EXTRACTED.read_text(), "extracted", SIZING)
-    moved = {"X2": "input_a", "X4": "input_a", "X7": "input_b", "X11": "input_b", "X9": "latch_na",
-             "X13": "latch_na", "X1": "latch_nb", "X16": "latch_nb", "X6": "latch_pa", "X15": "latch_pa",
-             "X12": "latch_pb", "X17": "latch_pb"}
-    before = gates(EXTRACTED.read_text())
-    for name, gate in gates(text).items():
-        assert gate == (f"{moved[name]}_g" if name in moved else before[name]), name
+# the two cases number their fingers alike; the R and C case puts them on pieces of their nets
+@pytest.mark.parametrize("case", [EXTRACTED, PIECES])
+def test_connections_pick_the_fingers(case):
+    original = case.read_text()
+    text = weights.instrument(original, "extracted", SIZING)
+    fingers = {"input_a": ["X2", "X4"], "input_b": ["X7", "X11"], "latch_na": ["X9", "X13"],
+               "latch_nb": ["X1", "X16"], "latch_pa": ["X6", "X15"], "latch_pb": ["X12", "X17"]}
+    moved = {name: (device, finger) for device, names in fingers.items() for finger, name in enumerate(names)}
+    before = gates(original)
+    after = gates(text)
+    assert after.keys() == before.keys()
+    for name, gate in after.items():
+        assert gate == (f"{moved[name][0]}_g{moved[name][1]}" if name in moved else before[name]), name
 
+    # each source sits on the node its finger's gate was on, so no wiring is bypassed
     sources = [line.split() for line in text.splitlines() if line.startswith("Vshift_")]
-    assert sources == [["Vshift_input_a", "BL", "input_a_g", "0"], ["Vshift_input_b", "BLB", "input_b_g", "0"],
-                       ["Vshift_latch_na", "qb", "latch_na_g", "0"], ["Vshift_latch_nb", "qa", "latch_nb_g", "0"],
-                       ["Vshift_latch_pa", "qb", "latch_pa_g", "0"], ["Vshift_latch_pb", "qa", "latch_pb_g", "0"]]
-    assert text.splitlines()[-1] == ".ends"
+    assert sources == [[f"Vshift_{device}_{finger}", before[name], f"{device}_g{finger}", "0"]
+                       for device, names in fingers.items() for finger, name in enumerate(names)]
+    def kept(lines):
+        return [line for line in lines if line.split()[:1] not in ([name] for name in moved)]
+    unmoved = kept(weights._lines(original))
+    assert unmoved[-1] == ".ends"
+    assert kept(weights._lines(text)) == unmoved[:-1] + [" ".join(source) for source in sources] + [".ends"]
+
+
+def test_shift_alters_every_finger():
+    deck = weights.bench("latch_na", 2, 0.02, 1.8, "* circuit", "xdut")
+    alters = [line for line in deck.splitlines() if line.startswith("alter @v.")]
+    assert alters == ["alter @v.xdut.vshift_latch_na_0[dc] = 0.02", "alter @v.xdut.vshift_latch_na_1[dc] = 0.02"]
 
 
 def test_schematic_fingers_by_name():
     found = gates(weights.instrument(SCHEMATIC.read_text(), "schematic", SIZING))
-    assert found["Xinput_a_0"] == found["Xinput_a_1"] == "input_a_g"
-    assert found["Xlatch_pb_1"] == "latch_pb_g"
+    assert [found["Xinput_a_0"], found["Xinput_a_1"]] == ["input_a_g0", "input_a_g1"]
+    assert found["Xlatch_pb_1"] == "latch_pb_g1"
     assert found["Xprecharge_a_0"] == "EN" and found["Xbuffer_pa_0"] == "qa"
 
 
@@ -70,6 +86,24 @@ def test_extracted_fingers_refused(edit, message):
     assert text != EXTRACTED.read_text()
     with pytest.raises(ParmaError, match=re.escape(message)):
         weights.instrument(text, "extracted", SIZING)
+
+
+# a decoy, or a dummy taken off its rails, is a finger once its nets are the device's own
+@pytest.mark.parametrize("old, new, device, count", [
+    ("qbx__a_7t0", "qb__a_7t0", "latch_na", 3),
+    ("qax__a_1t0", "qa__a_1t0", "latch_pa", 3),
+    ("sx__a_1t0", "s__a_1t0", "input_a", 3),
+    ("BLBX__a_1t0", "BLB__a_1t0", "input_b", 3),
+    ("X0 VSS__label6xt15 VSS__label6xt12", "X0 qa__a_n421_920t12 qb__a_n138_2972t12", "latch_na", 3),
+    ("X13 net_a1__a_125_2164t0 qb__a_n138_2972t10 qa__a_n421_920t0",
+     "X13 net_a1__a_125_2164t0 qb__a_n138_2972t10 qax", "latch_na", 1),
+])
+def test_extracted_pieces_refused(old, new, device, count):
+    text = PIECES.read_text()
+    assert text.count(old) == 1
+    message = f"{device}: the design designs/sense_amp.toml gives 2 fingers and the extracted netlist has {count}"
+    with pytest.raises(ParmaError, match=re.escape(message)):
+        weights.instrument(text.replace(old, new), "extracted", SIZING)
 
 
 # netlists refused before any run
