@@ -5,7 +5,7 @@ INSTALLED = $(VENV)/installed
 CELL ?= sense_amp
 DESIGN ?= designs/$(CELL).toml
 
-.PHONY: design test venv netlist layout check-ring signoff built clean fit mc agreement weights
+.PHONY: design test venv netlist layout pex check-ring signoff built clean fit mc agreement weights
 
 # the main job on the default specification
 design: netlist layout signoff
@@ -32,10 +32,15 @@ layout: $(INSTALLED)
 check-ring: layout
 	$(PARMA) check-ring --gds build/gds/$(CELL).gds --cell $(CELL)
 
+# the netlist that sign-off simulates: Magic's R and C extraction of the built layout, given by
+# signoff extract with pex unset, with its supply networks reduced
+pex: layout
+	signoff extract signoff/$(CELL).toml -D pex=
+	$(PARMA) pex --netlist build/extracted/$(CELL).spice --out build/pex/$(CELL).spice
+
 # views built from source into build/, for the sign-off's comparison with the committed ones
-built: $(INSTALLED)
+built: pex
 	$(PARMA) netlist --design $(DESIGN) --out build/cells/$(CELL).spice
-	$(PARMA) layout --design $(DESIGN) --out build/gds/$(CELL).gds
 
 signoff: built
 	signoff run signoff/$(CELL).toml
@@ -46,8 +51,7 @@ fit: $(INSTALLED)
 
 # offset statistics of 500 samples at the typical corners on the netlist extracted from the built layout
 mc: built
-	signoff extract signoff/$(CELL).toml
-	$(PARMA) mc --netlist build/extracted/$(CELL).spice --samples 500 --run-name 'make mc' $(if $(WORKERS),--workers $(WORKERS))
+	$(PARMA) mc --netlist build/pex/$(CELL).spice --samples 500 --run-name 'make mc' $(if $(WORKERS),--workers $(WORKERS))
 
 # offset equations against ngspice on the hand sizing and the reference sizing; the exit status
 # is 1 when a sizing misses the agreement target, after the page is written
@@ -56,8 +60,7 @@ agreement: $(INSTALLED)
 
 # offset weight of each matched device at the typical corners, schematic against the netlist extracted from the built layout
 weights: built
-	signoff extract signoff/$(CELL).toml
-	$(PARMA) weights --schematic cells/$(CELL).spice --extracted build/extracted/$(CELL).spice --design $(DESIGN) --run-name 'make weights' $(if $(WORKERS),--workers $(WORKERS))
+	$(PARMA) weights --schematic cells/$(CELL).spice --extracted build/pex/$(CELL).spice --design $(DESIGN) --run-name 'make weights' $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

@@ -109,6 +109,24 @@ def _wiring(args):
         print(line)
 
 
+def _time(args):
+    from parma import cost
+    seconds, figures = cost.run(args.bench, args.netlist, args.corner, args.seed, args.mismatch, args.option or ())
+    print(f"core seconds: {seconds:.2f}")
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:g}")
+
+
+def _pex(args):
+    from parma import pex
+    supplies = [name.strip() for name in args.supplies.split(",") if name.strip()]
+    summary = pex.write(args.netlist, args.out, supplies)
+    for line in summary.lines():
+        print(line)
+    print(f"wrote {args.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="parma", description="Sizes and proves a sense amplifier on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -144,7 +162,7 @@ def main(argv=None):
     fit.set_defaults(run=_fit)
 
     mc = commands.add_parser("mc", help="offset statistics from one ngspice run for each mismatch sample")
-    mc.add_argument("--netlist", default="build/extracted/sense_amp.spice", help="netlist of the cell")
+    mc.add_argument("--netlist", default="build/pex/sense_amp.spice", help="netlist of the cell")
     mc.add_argument("--corners", default="tt_1v62,tt_1v98", help="comma-separated corner names")
     mc.add_argument("--samples", type=int, default=500, help="mismatch samples at each corner")
     mc.add_argument("--first-seed", type=int, default=1001, help="seed of the first sample, counted up for the others")
@@ -167,7 +185,7 @@ def main(argv=None):
 
     weights = commands.add_parser("weights", help="offset weight of each matched device, schematic against extracted")
     weights.add_argument("--schematic", default="cells/sense_amp.spice")
-    weights.add_argument("--extracted", default="build/extracted/sense_amp.spice")
+    weights.add_argument("--extracted", default="build/pex/sense_amp.spice")
     weights.add_argument("--design", default="designs/sense_amp.toml", help="sizing that gives the finger counts")
     weights.add_argument("--corners", default="tt_1v62,tt_1v98", help="comma-separated corner names")
     weights.add_argument("--shift-mv", type=float, default=20.0, help="how far each device's gate is moved below its net")
@@ -177,9 +195,25 @@ def main(argv=None):
     weights.set_defaults(run=_weights)
 
     wiring = commands.add_parser("wiring", help="wiring capacitance of nets of an extracted netlist")
-    wiring.add_argument("--netlist", default="build/extracted/sense_amp.spice")
+    wiring.add_argument("--netlist", default="build/pex/sense_amp.spice")
     wiring.add_argument("--nets", default="qa,qb,s", help="comma-separated net names")
     wiring.set_defaults(run=_wiring)
+
+    timing = commands.add_parser("time", help="core seconds of one ngspice run of a bench, with its figures")
+    timing.add_argument("--bench", required=True, help="ngspice bench deck")
+    timing.add_argument("--netlist", default="build/pex/sense_amp.spice", help="netlist of the cell")
+    timing.add_argument("--corner", default="tt_1v98")
+    timing.add_argument("--seed", type=int, default=1)
+    timing.add_argument("--mismatch", action="store_true", help="turn on the kit's mismatch, drawn from the seed")
+    timing.add_argument("--option", action="append", help="put `.option OPTION` before the bench's .control line; "
+                        "can be given more than once")
+    timing.set_defaults(run=_time)
+
+    pex = commands.add_parser("pex", help="reduce the supply networks of an R and C extracted netlist")
+    pex.add_argument("--netlist", required=True, help="netlist from R and C extraction")
+    pex.add_argument("--out", required=True)
+    pex.add_argument("--supplies", default="VDD,VSS", help="comma-separated supply nets")
+    pex.set_defaults(run=_pex)
 
     args = parser.parse_args(argv)
     try:

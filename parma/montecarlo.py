@@ -17,7 +17,7 @@ from parma.errors import ParmaError, SimError
 
 ROOT = sim.ROOT
 BENCH = ROOT / "benches" / "offset.sp"
-NETLIST = ROOT / "build" / "extracted" / "sense_amp.spice"
+NETLIST = ROOT / "build" / "pex" / "sense_amp.spice"
 LIMITS = ROOT / "signoff" / "sense_amp.limits.toml"
 RUNS = ROOT / "build" / "mc"
 DOC = ROOT / "doc" / "montecarlo.rst"
@@ -32,7 +32,6 @@ CONFIDENCE = 0.95
 FIGURE = "offset.offset_mv"
 SIGMA_ROWS = ("offset_sigma", "offset_sigma_extremes")
 THREE_SIGMA_ROW = "offset_3sigma"
-SIGNOFF_COMMAND = "signoff extract signoff/sense_amp.toml"
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
@@ -368,9 +367,9 @@ def _row_name(name, stretch):
 def _netlist_text(result):
     shown = report.shown(result.netlist)
     if Path(result.netlist).resolve() == NETLIST:
-        return (f"the netlist that ``{SIGNOFF_COMMAND}`` extracts from the layout (``{shown}``). ``make mc``"
-                f" builds the layout and extracts it before the run, so the netlist is that of the commit"
-                f" named below")
+        return (f"the netlist that sign-off simulates (``{shown}``): Magic's R and C extraction of the layout,"
+                f" with its supply networks reduced by ``parma pex``. ``make mc`` builds the layout and extracts"
+                f" it before the run, so the netlist is that of the commit named below")
     return f"the netlist ``{shown}``"
 
 

@@ -16,6 +16,8 @@ RUNS = ROOT / "build" / "sim"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT_S = 600
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
+# the solver of signoff/sense_amp.toml, so that both give the same figures
+OPTIONS = "klu"
 
 # the files of the kit's own `.lib PROCESS` section, in its order
 KIT_FILES = (
@@ -106,7 +108,7 @@ def header(corner, mismatch=False, seed=1):
     # loop over reset passes seed=None and seeds the generator in its control block
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".option {OPTIONS}"]
     return "\n".join(lines) + "\n"
 
 
