@@ -6,7 +6,8 @@ through the plan, some with short ngspice probes. The cases S1 to S4 come from a
 the plan alone, with nothing simulated. Each of S1 to S4 was then checked here with the shortest
 simulation that shows it, where the part exists. The findings L1 to L5 come from a review of
 the plan's second layout, the second stage of the optimiser and the rows known to be hard. The
-table gives, for each finding, the failing case, its severity, the fix and the test or run that
+findings T1 to T4 come from a review of the third revision of the plan: R and C extraction, the
+read after idle and a narrower input finger. The table gives, for each finding, the failing case, its severity, the fix and the test or run that
 covers it. Where the part that a finding concerns is not built yet, the last column names that
 part and the test that it must bring.
 
@@ -208,7 +209,8 @@ part and the test that it must bring.
        of the optimiser adds the measured wiring energy to its prediction, and energy is named as
        the row most likely to stay unmet.
      - The energy and delay of both views on the cell page (``doc/sense_amp.rst``): +101 fJ at
-       tt_1v98 and +43% at ss_1v62 on the first layout. The second layout is not built yet and
+       tt_1v98 and +43% at ss_1v62 on the C netlist of the first layout, and +101 fJ and +58% on
+       its R and C netlist. The second layout is not built yet and
        must bring its own figures against the targets. ``parma wiring`` gives the wiring of
        ``qa``, ``qb`` and ``s`` of an extracted netlist.
    * - L3
@@ -233,7 +235,9 @@ part and the test that it must bring.
        of one input gate to a 10 mV shift of the trip point within 0.5 mV. On the first layout
        (``make weights`` on commit 80a4bc5) the weights of the input and latch NMOS devices agree
        within 3.2% at tt_1v62 and tt_1v98, and those of the PMOS latch devices, 0.6 mV to 1.3 mV
-       for 20 mV, are 15% to 26% higher extracted.
+       for 20 mV, are 15% to 26% higher extracted. On the R and C netlist (``make weights`` on
+       commit d0f76e9) the NMOS weights agree within 7.1% and the PMOS weights are 21% to 33%
+       higher.
    * - L5
      - The kit's tap rules keep the VSS and VDD taps at least 0.31 µm apart, each with its own
        rails, so one strip cannot serve both rings. qa and qb rising from the NMOS to the PMOS rows
@@ -247,3 +251,56 @@ part and the test that it must bring.
        ``tests/test_ringcheck.py`` fails a 5 nm gap on each layer, a finger outside the ring, N+
        tap and a missing label. DRC and LVS of the sign-off run catch a ring that touches another
        net.
+   * - T1
+     - Magic's R and C extraction of the hand sizing carries 956 resistors, 875 of them on VDD and
+       VSS. One offset run took 2.1 s to 2.5 s of a core on the C netlist and 8.0 s to 9.0 s on the
+       R and C netlist, and a stand-in of sixteen amplifiers ran a 160 ns pattern in 21.5 s with C
+       and 387 s with R and C, so the CI table of the plan grew to about 92 minutes against 60.
+     - high
+     - Sign-off simulates Magic's R and C extraction with its supply networks reduced by
+       ``parma pex`` (``make pex``), given to sign-off under ``extracted``. The network of each
+       supply is replaced by its exact equivalent among the port and the drain, source and body
+       terminals of every device that is not a dummy, and every other node that a device or a
+       capacitor touches is tied to the port by its driving-point resistance. Every capacitor is
+       kept. Every run uses the KLU solver.
+     - ``tests/test_pex.py`` holds the reduction to hand values on small networks and, with
+       ngspice, holds an inverter's delay on the full and the reduced netlists within 0.1 ps
+       while a netlist without the supply resistance differs by more. On the hand sizing the
+       supply resistors fall from 875 to 243, and ``signoff sim`` of the delay bench gives the same
+       figures on Magic's netlist and on the reduced one within 0.02 ps at every corner. The
+       measured times and the CI table built from them are on the cell page
+       (``doc/sense_amp.rst``), and ``.ci/run`` prints the stage times on every run.
+   * - T2
+     - Input and latch NMOS pairs of four 2.0 µm fingers each, cut by count, leave one input
+       finger a side under four latch fingers. The generator stacks a latch finger on every input
+       finger, so the placer refuses the copy and the fault would be counted through a build error.
+     - medium
+     - The quarter-width fault cuts the finger width wherever a quarter stays at or above
+       0.42 µm, and the finger count only where the generator draws unequal counts. A sizing for
+       each kind of cut that the patch can make is kept in ``tests/cases/`` and passes DRC and LVS.
+     - Comes with the quarter-width fault on the optimised sizing
+       (``parma:fault:input_pair_quarter``), whose run on a copy must fail ``spec:offset_sigma``
+       with 40 printed offsets and no build error.
+   * - T3
+     - The delay row passed at 358 ps on the C netlist. With R, a second deck read 395 ps and
+       398 ps at ss_1v62, within 2 ps of the 400 ps row. A row once met fails CI when missed, so
+       a landing that moved it onto the pending list would be refused, and the ``tail_minimum``
+       fault needs ``delay_pos`` to pass without its patch.
+     - medium
+     - The sign-off delay bench is run on the R and C netlist at every corner before the change
+       lands, and a corner over 400 ps is mended in the same landing (tail or latch NMOS width,
+       or the resistance of the layout).
+     - ``signoff sim`` of the delay bench on Magic's R and C netlist of commit d0f76e9 gives at
+       most 396.3 ps (``delay_pos``) and 362.4 ps (``delay_neg``), both at ss_1v62, so no mend was
+       needed. The sign-off run of every landing holds both rows at every corner. The fault
+       ``tail_minimum`` of ``signoff/sense_amp.toml``, one tail finger of 0.42 µm, fails
+       ``delay_pos`` at 817.1 ps at ss_1v62, and at five of the six corners, in the sign-off run
+       of ``.ci/run`` on commit d0f76e9.
+   * - T4
+     - The reviewer scaled the best probe product of energy and sigma squared, 34,000 fJ·mV², by
+       1.09² for the read after idle, which would put the least sigma at 250 fJ at 12.7 mV.
+     - rejected
+     - No change. The five probes took their offset from a bisection that starts every decision
+       from the operating point with EN low, which is the read after idle, so the product already
+       holds that state.
+     - Nothing to cover. The plan now says which state the probes measured.

@@ -12,7 +12,7 @@ Method
 ------
 
 Every sample is one ngspice run of ``benches/offset.sp``, the bench that sign-off runs, on
-the netlist that ``signoff extract signoff/sense_amp.toml`` extracts from the layout (``build/extracted/sense_amp.spice``). ``make mc`` builds the layout and extracts it before the run, so the netlist is that of the commit named below. The kit's mismatch is switched on (MC_MM_SWITCH = 1) and
+the netlist that sign-off simulates (``build/pex/sense_amp.spice``): Magic's R and C extraction of the layout, with its supply networks reduced by ``parma pex``. ``make mc`` builds the layout and extracts it before the run, so the netlist is that of the commit named below. The kit's mismatch is switched on (MC_MM_SWITCH = 1) and
 ``.option seed`` is set to the seed of the sample, so the run keeps one mismatch sample over
 the whole ramp. The seeds are 1001 to 1500 at every corner.
 Sign-off draws seeds 1 to 40 for its rows, so none of these samples is one that judges them.
@@ -27,7 +27,7 @@ for n − 1 degrees of freedom.
 Results
 -------
 
-The figures of this page come from ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit be392e8, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+The figures of this page come from ``make mc`` (``parma mc --netlist build/pex/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 4``), git commit d0f76e9 with uncommitted changes, netlist ``build/pex/sense_amp.spice`` (sha256 52a9e983d2cf), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
 
 .. list-table:: Offset over the mismatch samples (mV)
    :header-rows: 1
@@ -42,25 +42,25 @@ The figures of this page come from ``make mc`` (``parma mc --netlist build/extra
      - Least to greatest
    * - tt_1v62
      - 500
-     - -0.08
-     - -1.24 to +1.08
-     - 13.20
-     - 12.43 to 14.08
-     - -39.68 to +39.53
-     - -37.62 to +43.38
+     - +0.81
+     - -0.35 to +1.97
+     - 13.18
+     - 12.41 to 14.05
+     - -38.72 to +40.34
+     - -36.25 to +44.62
    * - tt_1v98
      - 500
-     - -0.34
-     - -1.59 to +0.90
+     - +1.84
+     - +0.60 to +3.09
      - 14.16
      - 13.34 to 15.10
-     - -42.83 to +42.14
-     - -41.12 to +45.12
+     - -40.64 to +44.33
+     - -38.50 to +47.38
 
 .. figure:: montecarlo.png
 
    Offset of every sample at each corner, with the mean, mean ± 3σ and the limits of the
-   3-sigma row. Made by ``make mc`` (``parma mc --netlist build/extracted/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 6``), git commit be392e8, netlist ``build/extracted/sense_amp.spice`` (sha256 bc221a853c5a), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
+   3-sigma row. Made by ``make mc`` (``parma mc --netlist build/pex/sense_amp.spice --corners tt_1v62,tt_1v98 --samples 500 --first-seed 1001 --workers 4``), git commit d0f76e9 with uncommitted changes, netlist ``build/pex/sense_amp.spice`` (sha256 52a9e983d2cf), bench ``benches/offset.sp`` (sha256 feee81a92897), 500 samples at each corner, seeds 1001 to 1500.
 
 The limits are read from ``signoff/sense_amp.limits.toml``. A sigma row is taken to hold when the upper 95%
 bound of σ is at most its maximum (design review R10), and a 3-sigma row when mean − 3σ and
@@ -77,12 +77,12 @@ mean + 3σ lie within its limits. A stretch row is printed by sign-off and gates
    * - tt_1v62
      - ``offset_sigma``
      - σ at most 12
-     - upper bound of σ 14.08
+     - upper bound of σ 14.05
      - no
    * - tt_1v62
      - ``offset_3sigma`` (stretch)
      - -36 to +36
-     - mean ± 3σ -39.68 to +39.53
+     - mean ± 3σ -38.72 to +40.34
      - no
    * - tt_1v98
      - ``offset_sigma``
@@ -92,7 +92,7 @@ mean + 3σ lie within its limits. A stretch row is printed by sign-off and gates
    * - tt_1v98
      - ``offset_3sigma`` (stretch)
      - -36 to +36
-     - mean ± 3σ -42.83 to +42.14
+     - mean ± 3σ -40.64 to +44.33
      - no
 
 Cost
@@ -111,12 +111,12 @@ core for each offset run on the extracted netlist (design review R9).
      - Ramp steps, mean
      - Ramp steps, greatest
    * - tt_1v62
-     - 2.37
-     - 3.75
-     - 41.1
-     - 60
+     - 4.92
+     - 8.93
+     - 41.5
+     - 64
    * - tt_1v98
-     - 2.31
-     - 3.89
-     - 40.1
-     - 57
+     - 4.89
+     - 8.48
+     - 40.8
+     - 59
