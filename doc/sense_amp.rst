@@ -254,7 +254,8 @@ one offset run (seed 1, tt_1v98) with the models loaded once, pinned to one core
 Every run of sign-off and of ``parma`` uses ngspice's KLU solver (``options = "klu"`` in
 ``signoff/sense_amp.toml`` and ``.option klu`` in the decks that ``parma.sim`` writes). It gave the
 same figures as the default solver in every run compared and took 0.4 to 0.75 of its time on the
-R and C netlists.
+R and C netlists, but about 8% more on one deck of the equation study, which runs on the
+schematic (6.7 s against 6.2 s of a core at tt_1v98).
 
 Testbenches
 -----------
@@ -646,7 +647,9 @@ hand sizing misses the row by about 10% to 18%.
 
 An offset run costs more with R. In the sign-off run above, on two cores of a machine whose other
 cores ran other jobs, the 240 runs took 4.8 s on average from deck to log (0.12 s a step over
-40 steps on average), and 105 of them took over 5 s, at most 9.6 s at 57 steps. The 1000 runs of ``make mc`` took 4.9 s of a core on average and at most 8.9 s. The plan
+40 steps on average), and 105 of them took over 5 s, at most 9.6 s at 57 steps. The same run on
+commit 5153be4, with the other cores idle, gave the same offsets at 4.8 s on average, with 95
+runs over 5 s and at most 8.1 s. The 1000 runs of ``make mc`` took 4.9 s of a core on average and at most 8.9 s. The plan
 allows 5 s a run, and its remedy, a fine step of up to 0.5 mV, is left to the rework of the
 offset bench for the read after idle, which changes the cost of every decision.
 
