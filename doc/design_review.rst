@@ -266,8 +266,9 @@ part and the test that it must bring.
      - ``tests/test_pex.py`` holds the reduction to hand values on small networks and, with
        ngspice, holds an inverter's delay on the full and the reduced netlists within 0.1 ps
        while a netlist without the supply resistance differs by more. On the hand sizing the
-       supply resistors fall from 875 to 243, and ``signoff sim`` of the delay bench gives the same
-       figures on Magic's netlist and on the reduced one within 0.02 ps at every corner. The
+       supply resistors fall from 875 to 243, and ``signoff sim`` of the delay bench on commit
+       d0f76e9 gives the same figures on Magic's netlist and on the reduced one within 0.02 ps at
+       every corner. The
        measured times and the CI table built from them are on the cell page
        (``doc/sense_amp.rst``), and ``.ci/run`` prints the stage times on every run.
    * - T2

@@ -214,14 +214,18 @@ The supply resistance cannot be dropped altogether. Without it ``delay_pos`` at 
 13.0 ps less on Magic's netlist (7.8 ps of it on VSS), because the tail's source reaches the VSS
 port through about 105 Ω and the NMOS buffers' sources through about 240 Ω. Without the
 resistance of the common source it reads 15.5 ps less, from about 180 Ω between the tail's drain
-and the sources of the input pair, and without that of the latch nodes 7.8 ps less. Most of these
+and the sources of the input pair, and without that of the latch nodes 7.8 ps less. The
+resistances are driving-point resistances computed from the resistors of Magic's netlist. Most of these
 resistances are the contacts and li1 of the 1 µm tail fingers and of the diffusion columns. The
-figures come from copies of Magic's netlist of commit d0f76e9 with the resistors of those nets
-shorted, run on the delay bench through ``parma.sim``.
+figures come from copies of Magic's netlist with the resistors of those nets shorted, run on the
+delay bench through ``parma.sim``. That netlist was extracted from the layout of commit 91290ab,
+which every later commit of this change draws alike (``signoff extract`` wrote the same file
+byte for byte from the working tree of commit d0f76e9).
 
 Both netlists give the same figures. The table compares them in ``signoff sim`` of the delay and
 energy benches on commit d0f76e9, with ``-D pex=`` for Magic's netlist, and in ``parma time`` of
-one offset run (seed 1, tt_1v98) with the models loaded once, pinned to one core.
+one offset run (seed 1, tt_1v98), pinned to one core, on copies of the same two netlists taken
+from the working tree before that commit.
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +258,11 @@ one offset run (seed 1, tt_1v98) with the models loaded once, pinned to one core
 Every run of sign-off and of ``parma`` uses ngspice's KLU solver (``options = "klu"`` in
 ``signoff/sense_amp.toml`` and ``.option klu`` in the decks that ``parma.sim`` writes). It gave the
 same figures as the default solver in every run compared and took 0.4 to 0.75 of its time on the
-R and C netlists, but about 8% more on one deck of the equation study, which runs on the
-schematic (6.7 s against 6.2 s of a core at tt_1v98).
+R and C netlists in the ``parma time`` runs of the offset, delay and stand-in benches. It took
+about 8% more on one deck of the equation study, which runs on the schematic: 6.7 s against
+6.2 s of a core for the deck of the sense amplifier at tt_1v98 and a common mode of VDD − 0.3 V,
+copied from the ``.ci/run`` of commit 5153be4 and run by ngspice with and without
+``.option klu``.
 
 Testbenches
 -----------
@@ -461,7 +468,8 @@ for each picosecond, and it changes neither the box nor any other device.
      - 305.1
 
 Each sizing of this table is a copy of ``designs/sense_amp.toml`` with the tail changed, drawn by
-the generator of commit d0f76e9 and extracted by ``signoff extract`` with R and C. Its delay and
+the layout generator of commit 91290ab, which this change leaves as it was, and extracted by
+``signoff extract`` with R and C. Its delay and
 energy benches were run through ``parma.sim`` with KLU and mismatch off. Every sizing keeps the
 box of 6.39 µm by 19.04 µm, except the single 0.42 µm finger (6.39 µm by 18.58 µm). Two fingers of
 1.2 µm would buy 11.2 ps for 5.9 fJ.
@@ -518,7 +526,8 @@ in the kit's KLayout deck and in Magic, LVS and the extraction pass in the same 
 resistance moves the nominal trip point by +1.8 mV to +2.9 mV, which the ``balance`` row still
 holds. The wiring of ``qa`` and ``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the
 common source ``s`` carries 6.24 fF, the same in both netlists (``parma wiring`` on the netlist
-of ``make pex`` and on Magic's C netlist of commit d0f76e9).
+of ``make pex`` on commit d0f76e9 and on Magic's C netlist of the same layout, extracted on
+commit 91290ab).
 
 The offset weight of a matched device is the shift of the trip point for a 20 mV shift of its
 gate, with mismatch off. It is deterministic in both views, so it shows what extraction does to
@@ -693,7 +702,8 @@ energy and balance runs cost what they cost in that sign-off run. The pattern be
 written yet, so its cost is that of ``tests/cases/pattern_standin.sp``, sixteen amplifiers
 deciding sixteen times at 100 MHz with their EN driver and loads, which ``parma time`` ran in
 30 s to 33 s of a core on the netlist of ``make pex`` (tt_1v98, pinned to one core, against 60 s
-on Magic's netlist and 13 s on the C netlist). The stand-in has no array, so its cost is
+on Magic's netlist and 13 s on the C netlist, all with KLU, on copies of the netlists of the
+layout of commit 91290ab). The stand-in has no array, so its cost is
 doubled in the table for the 64 cells of the 8×8 array, their precharge and the write drivers. The
 StrongArm latch is taken to cost what the sense amplifier costs, run for run, and the kickback
 bench, two 16-row columns with one amplifier, to cost twice a balance run.
@@ -749,7 +759,8 @@ The faults are counted at one core, because sign-off starts the nested run of ea
 job (``-j 1``).
 A fault that names a row of the specification reuses the clean run of the whole sign-off, so it
 costs only its own runs there. Run alone (``signoff run --only faults``), the same check first
-runs the whole specification on a clean copy at one job, and took 1375 s on commit d0f76e9's tree.
+runs the whole specification on a clean copy at one job, and took 1375 s on the working tree
+before commit d0f76e9, with the configuration of that commit.
 
 The release closes at about 57 minutes only with the pattern bench run as the offset bench runs,
 with a tolerance of 3e-5 and steps of at most 100 ps. With the 5 ps steps of the delay bench the
