@@ -1,20 +1,13 @@
 * balance: trip point of the latch without mismatch, found by bisection on the bitline split
 * BLB sits at VDD - 25 mV and BL at BLB + x; balance_mv is the x above which OUT goes high
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vdden vdden 0 {vdd}
+.include $ROOT/benches/fixture.sp
 
-* EN comes through two inverters, as from the array's timing chain
 * EN stays low for 5 ns, as in a 100 MHz read; after 1.5 ns of precharge the previous
 * decision still moved the trip point by about 9 mV
 * EN stays high for 2.5 ns, because at ss 1.62 V the extracted latch had not decided
 * after 1.5 ns at 0.05 mV from its trip point
 Vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 7.5n)
-Xdrv1_n enb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdrv1_p enb clk vdden vdden sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xdrv2_n en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdrv2_p en enb vdden vdden sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * the first EN cycle sees the previous split and the second the new one
 * the split changes while EN is low, and alter sets both values of each step
@@ -22,8 +15,6 @@ Vblb blb 0 {vdd-0.025}
 Vbl bl blb pwl(0 0 3.2n 0 3.3n 0)
 
 Xdut bl blb en out outb vdd vss sense_amp
-Cout out 0 10f
-Coutb outb 0 10f
 
 .control
 * ngspice reads > and < in a command as redirection, so comparisons use gt and lt

@@ -2,23 +2,15 @@
 * the two EN inverters have their own supply, and its charge is counted with that of VDD,
 * because an ideal source on EN would take back on the falling edge what it gave on the rising one
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vdden vdden 0 {vdd}
+.include $ROOT/benches/fixture.sp
 
 Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-Xdrv1_n enb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdrv1_p enb clk vdden vdden sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xdrv2_n en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdrv2_p en enb vdden vdden sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * the split changes sign at 8.5 ns of every cycle, while EN is low
 Vbl bl 0 pulse({vdd} {vdd-0.05} 8.5n 100p 100p 9.9n 20n)
 Vblb blb 0 pulse({vdd-0.05} {vdd} 8.5n 100p 100p 9.9n 20n)
 
 Xdut bl blb en out outb vdd vss sense_amp
-Cout out 0 10f
-Coutb outb 0 10f
 
 .control
 tran 5p 91n

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -579,7 +578,7 @@ def study(designs=DESIGNS, corners=CORNERS, common_modes=COMMON_MODES, workers=N
         if corner.process not in sim.PROCESSES:
             raise AgreementError(f"corner {name}: unknown process {corner.process!r}")
     common_modes = _common_modes(common_modes)
-    workers = os.cpu_count() if workers is None else workers
+    workers = workers_module.available() if workers is None else workers
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise AgreementError(f"the worker count must be a whole number of at least 1, not {workers!r}")
 

@@ -1,5 +1,4 @@
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from parma import report, sim
+from parma import workers as workers_module
 from parma.design import NMOS, PMOS, W_MIN_UM
 from parma.errors import ParmaError, SimError
 from parma.mismatch import factor
@@ -404,7 +404,7 @@ def fit(sizes=SIZES, samples=500, first_seed=FIRST_SEED, workers=None, runs=RUNS
     check_pairs = [check_size(Size(kind, float(w), float(l), fingers)) for kind, w, l, fingers in checks]
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < LEAST_SAMPLES:
         raise FitError(f"a fit needs at least {LEAST_SAMPLES} samples a size, not {samples!r}")
-    workers = os.cpu_count() if workers is None else workers
+    workers = workers_module.available() if workers is None else workers
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise FitError(f"the worker count must be at least 1, not {workers!r}")
 

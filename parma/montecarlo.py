@@ -1,6 +1,5 @@
 import hashlib
 import math
-import os
 import re
 import resource
 import tomllib
@@ -195,7 +194,7 @@ class Sample:
     index: int
     seed: int
     offset_mv: float
-    hysteresis_mv: float
+    b2b_mv: float
     steps: int
     cpu_s: float
     log: Path
@@ -228,13 +227,13 @@ def run_sample(job, bench, cells):
         reason = reasons[0] if reasons else "the bench gave no reason"
         raise _failure(job, f"no offset_mv printed, {reason}", result.log)
     try:
-        figures = [result[name] for name in ("offset_mv", "hysteresis_mv", "offset_steps")]
+        figures = [result[name] for name in ("offset_mv", "offset_b2b_mv", "offset_steps")]
     except SimError as error:
         raise _failure(job, str(error)) from None
-    offset, hysteresis, steps = figures
+    offset, b2b, steps = figures
     if steps != int(steps) or steps < 1:
         raise _failure(job, f"offset_steps = {steps} is not a step count", result.log)
-    return Sample(job.corner, job.index, job.seed, offset, hysteresis, int(steps), cpu, result.log)
+    return Sample(job.corner, job.index, job.seed, offset, b2b, int(steps), cpu, result.log)
 
 
 @dataclass(frozen=True)
@@ -246,6 +245,20 @@ class CornerResult:
     @property
     def offset(self):
         return statistics([sample.offset_mv for sample in self.samples], f"the offsets at {self.corner}")
+
+    @property
+    def b2b(self):
+        return statistics([sample.b2b_mv for sample in self.samples], f"the back-to-back offsets at {self.corner}")
+
+    @property
+    def slope(self):
+        """The least-squares slope of the offset after idle against the back-to-back offset."""
+        idle = np.array([sample.offset_mv for sample in self.samples])
+        b2b = np.array([sample.b2b_mv for sample in self.samples])
+        spread = float(((b2b - b2b.mean()) ** 2).sum())
+        if spread == 0:
+            raise MonteCarloError(f"the back-to-back offsets at {self.corner} are all equal, so they have no slope")
+        return float(((b2b - b2b.mean()) * (idle - idle.mean())).sum() / spread)
 
     @property
     def cpu(self):
@@ -309,7 +322,7 @@ def run(netlist=NETLIST, corners=CORNERS, samples=SAMPLES, first_seed=FIRST_SEED
     corners = checked_corners(corners)
     checked_count(samples, "sample count", LEAST_SAMPLES)
     checked_count(first_seed, "first seed", 1)
-    workers = checked_count(os.cpu_count() if workers is None else workers, "worker count", 1)
+    workers = checked_count(workers_module.available() if workers is None else workers, "worker count", 1)
     bounds = read_limits(corners, limits)
     netlist = Path(netlist)
     cells = read_netlist(netlist)
@@ -384,14 +397,16 @@ def _seed_sentence(result):
 def render_doc(result, provenance_text, plot_name):
     names = ", ".join(corner.corner for corner in result.corners)
     limits_file = report.shown(result.limits_path)
-    offset_rows, limit_rows, cost_rows = [], [], []
+    offset_rows, state_rows, limit_rows, cost_rows = [], [], [], []
     for corner in result.corners:
-        offset, cpu, steps = corner.offset, corner.cpu, corner.steps
+        offset, b2b, cpu, steps = corner.offset, corner.b2b, corner.cpu, corner.steps
         limits = corner.limits
         sigma_holds, three_holds = corner.holds()
         offset_rows.append([corner.corner, f"{offset.count}", _mv(offset.mean), _range(offset.mean_bounds),
                             _mv(offset.sigma, False), _range(offset.sigma_bounds, False),
                             _range(offset.three_sigma), _range((offset.least, offset.greatest))])
+        state_rows.append([corner.corner, _mv(offset.sigma, False), _mv(b2b.sigma, False),
+                           f"{offset.sigma / b2b.sigma:.3f}", f"{corner.slope:.3f}", _mv(offset.mean), _mv(b2b.mean)])
         limit_rows.append([corner.corner, _row_name(limits.sigma_row, limits.sigma_stretch),
                            f"σ at most {limits.sigma_max:g}", f"upper bound of σ {_mv(offset.sigma_bounds[1], False)}",
                            "yes" if sigma_holds else "no"])
@@ -418,10 +433,16 @@ def render_doc(result, provenance_text, plot_name):
         f"Every sample is one ngspice run of ``{report.shown(result.bench)}``, the bench that sign-off runs, on",
         f"{_netlist_text(result)}. The kit's mismatch is switched on (MC_MM_SWITCH = 1) and",
         "``.option seed`` is set to the seed of the sample, so the run keeps one mismatch sample over",
-        f"the whole ramp. The seeds are {report.seed_text(result.seeds).removeprefix('seeds ')} at every corner.",
+        f"every decision. The seeds are {report.seed_text(result.seeds).removeprefix('seeds ')} at every corner.",
         _seed_sentence(result),
         f"Each run uses one thread and has its own folder ``{report.shown(result.runs)}/CORNER/SEED``. A sample that",
         "fails or prints no offset fails the whole run, and nothing is written.",
+        "",
+        "The bench bisects the trip point twice. The read after idle starts from the operating point",
+        "with EN low, where the common source and the input-pair drains have charged to their DC",
+        "values. Its offset is the figure of the sign-off rows and of the tables below. The",
+        "back-to-back read follows an EN cycle at the same split by 5 ns, which leaves those nodes",
+        "lower. The bench prints the shift of the common source at the deciding edge for both.",
         "",
         "The sigma is the sample standard deviation with n − 1 in the denominator. Its 95% confidence",
         "bounds are σ·sqrt((n − 1)/χ²) with the chi-square quantiles at 0.975 and 0.025 for n − 1",
@@ -436,10 +457,16 @@ def render_doc(result, provenance_text, plot_name):
         *report.table("Offset over the mismatch samples (mV)",
                     ["Corner", "Samples", "Mean", "Mean, 95% bounds", "σ", "σ, 95% bounds", "Mean ± 3σ",
                      "Least to greatest"], offset_rows),
+        "The two states are compared sample by sample below. The slope is the least-squares slope of",
+        "the offset after idle against the back-to-back offset.",
+        "",
+        *report.table("Offset after idle and back to back (mV)",
+                    ["Corner", "σ after idle", "σ back to back", "Ratio of σ", "Slope", "Mean after idle",
+                     "Mean back to back"], state_rows),
         f".. figure:: {plot_name}",
         "",
-        "   Offset of every sample at each corner, with the mean, mean ± 3σ and the limits of the",
-        f"   3-sigma row. Made by {provenance_text}.",
+        "   Offset after idle of every sample at each corner, with the mean, mean ± 3σ and the limits of",
+        f"   the 3-sigma row, and the back-to-back offsets in outline. Made by {provenance_text}.",
         "",
         f"The limits are read from ``{limits_file}``. A sigma row is taken to hold when the upper 95%",
         "bound of σ is at most its maximum (design review R10), and a 3-sigma row when mean − 3σ and",
@@ -454,7 +481,7 @@ def render_doc(result, provenance_text, plot_name):
         "core for each offset run on the extracted netlist (design review R9).",
         "",
         *report.table("Cost of an offset run", ["Corner", "CPU time, mean (s)", "CPU time, greatest (s)",
-                                              "Ramp steps, mean", "Ramp steps, greatest"], cost_rows),
+                                              "Decisions, mean", "Decisions, greatest"], cost_rows),
     ]
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -471,8 +498,11 @@ def render_plot(result, provenance_text, path):
     for axis, corner in zip(axes.flat, result.corners):
         offset, limits = corner.offset, corner.limits
         values = [sample.offset_mv for sample in corner.samples]
+        b2b = [sample.b2b_mv for sample in corner.samples]
         bins = max(10, min(40, round(math.sqrt(len(values)) * 1.5)))
-        axis.hist(values, bins=bins, color="tab:blue", alpha=0.7, label=f"{offset.count} samples")
+        edges = np.histogram_bin_edges(values + b2b, bins=bins)
+        axis.hist(values, bins=edges, color="tab:blue", alpha=0.7, label=f"{offset.count} samples after idle")
+        axis.hist(b2b, bins=edges, histtype="step", color="tab:gray", label="back to back")
         axis.axvline(offset.mean, color="black", linewidth=1, label=f"mean {offset.mean:+.2f} mV")
         for index, edge in enumerate(offset.three_sigma):
             axis.axvline(edge, color="black", linestyle="--", linewidth=1,

@@ -39,6 +39,8 @@ KIT_FILES = (
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|aborted|timestep too small",
                    re.IGNORECASE)
 END = re.compile(r"^\.end\s*$", re.MULTILINE | re.IGNORECASE)
+# a bench names its includes from the project's root, as signoff reads them
+INCLUDE_ROOT = re.compile(r"^([ \t]*\.include[ \t]+[\"']?)\$ROOT/", re.MULTILINE | re.IGNORECASE)
 # ngspice prints vector names in lower case, and a .meas result adds from=, at= and the like
 FIGURE_START = re.compile(r"[a-z_][a-z0-9_]*\s*=")
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*\S+)*)\s*")
@@ -115,6 +117,7 @@ def header(corner, mismatch=False, seed=1):
 def deck(bench, cells, corner, name="bench", mismatch=False, seed=1):
     # an extracted netlist may end in .end, which would stop ngspice before the bench
     cells = END.sub("", cells)
+    bench = INCLUDE_ROOT.sub(lambda match: f"{match[1]}{ROOT}/", bench)
     parts = [f"* {name} at {corner}\n", header(corner, mismatch, seed), cells, bench]
     text = "\n".join(part.rstrip("\n") + "\n" for part in parts if part.strip())
     if not END.search(text):

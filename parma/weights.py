@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass, replace
 from functools import partial
@@ -217,7 +216,7 @@ def run(schematic, extracted, design=DESIGN, corners=CORNERS, shift_mv=SHIFT_MV,
         devices=DEVICES):
     """Bisects the trip point of each device in both views at every corner, one ngspice run for each."""
     corners = tuple(montecarlo.checked_corners(corners))
-    workers = montecarlo.checked_count(os.cpu_count() if workers is None else workers, "worker count", 1)
+    workers = montecarlo.checked_count(workers_module.available() if workers is None else workers, "worker count", 1)
     if isinstance(shift_mv, bool) or not isinstance(shift_mv, (int, float)) or not 0 < abs(shift_mv) < math.inf:
         raise WeightsError(f"the gate shift must be a number of millivolts other than 0, not {shift_mv!r}")
     design = design_module.load(design)

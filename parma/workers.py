@@ -1,6 +1,12 @@
 import multiprocessing
+import os
 import sys
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+
+
+def available():
+    """The number of CPUs that this process may run on, which taskset and a cpuset narrow."""
+    return len(os.sched_getaffinity(0))
 
 
 def _progress(what, before, done, total):

@@ -173,8 +173,9 @@ def test_bad_options_refused(tmp_path, options, message):
 
 @pytest.mark.parametrize("figures, message", [
     ({}, r"no offset_mv printed, offset: no decision at a split of 0\.01 V \(log .*deck\.log\)"),
-    ({"offset_mv": (1.0, 2.0), "hysteresis_mv": (0.5,), "offset_steps": (48.0,)}, "printed 2 times, not once"),
-    ({"offset_mv": (1.0,), "hysteresis_mv": (0.5,), "offset_steps": (4.5,)}, "4.5 is not a step count"),
+    ({"offset_mv": (1.0, 2.0), "offset_b2b_mv": (0.5,), "offset_steps": (26.0,)}, "printed 2 times, not once"),
+    ({"offset_mv": (1.0,), "offset_steps": (26.0,)}, "offset_b2b_mv was printed 0 times"),
+    ({"offset_mv": (1.0,), "offset_b2b_mv": (0.5,), "offset_steps": (4.5,)}, "4.5 is not a step count"),
 ])
 def test_bad_run_output_refused(tmp_path, monkeypatch, figures, message):
     log = tmp_path / "deck.log"
@@ -185,6 +186,34 @@ def test_bad_run_output_refused(tmp_path, monkeypatch, figures, message):
         montecarlo.run_sample(job, "", "")
 
 
+# the two states
+
+def corner_of(pairs):
+    samples = tuple(montecarlo.Sample("tt_1v98", index, 1001 + index, idle, b2b, 26, 2.0, Path("log"))
+                    for index, (idle, b2b) in enumerate(pairs))
+    return montecarlo.CornerResult("tt_1v98", samples, montecarlo.read_limits(["tt_1v98"])["tt_1v98"])
+
+
+def test_slope_by_hand():
+    # idle = 1.12 b2b + 0.4 exactly, so the least-squares slope is 1.12 and the ratio of sigmas too
+    pairs = [(1.12 * b2b + 0.4, b2b) for b2b in (-9.0, -2.5, 0.0, 3.5, 11.0)]
+    corner = corner_of(pairs)
+    assert corner.slope == pytest.approx(1.12, rel=1e-12)
+    assert corner.offset.sigma / corner.b2b.sigma == pytest.approx(1.12, rel=1e-12)
+    assert corner.b2b.mean == pytest.approx(0.6)
+
+
+def test_slope_of_the_states_not_swapped():
+    # b2b = 1.25 idle, so the slope of idle against b2b is 0.8
+    corner = corner_of([(idle, 1.25 * idle) for idle in (-4.0, 1.0, 6.0)])
+    assert corner.slope == pytest.approx(0.8, rel=1e-12)
+
+
+def test_slope_without_spread_refused():
+    with pytest.raises(MonteCarloError, match="all equal, so they have no slope"):
+        corner_of([(1.0, 0.5), (2.0, 0.5)]).slope
+
+
 # outputs
 
 def made_up_result(tmp_path):
@@ -192,8 +221,9 @@ def made_up_result(tmp_path):
     corners = []
     for shift, corner in enumerate(["tt_1v62", "tt_1v98"]):
         offsets = np.random.default_rng(shift).normal(shift, 9.0, 40)
-        samples = tuple(montecarlo.Sample(corner, index, 1001 + index, float(offset), 0.5, 48, 4.0 + index / 100,
-                                          tmp_path / "log") for index, offset in enumerate(offsets))
+        samples = tuple(montecarlo.Sample(corner, index, 1001 + index, float(offset), float(offset) / 1.1 + 0.3,
+                                          26, 4.0 + index / 100, tmp_path / "log")
+                        for index, offset in enumerate(offsets))
         corners.append(montecarlo.CornerResult(corner, samples, limits[corner]))
     return montecarlo.MonteCarlo(tuple(corners), CELL, "0123456789ab", 40, 1001, LIMITS, tmp_path / "runs",
                                  montecarlo.BENCH, "ba9876543210")
@@ -209,6 +239,31 @@ def test_page_and_plot_written(tmp_path):
     assert "``offset_3sigma`` (stretch)" in text
     assert plot.read_bytes().startswith(b"\x89PNG")
     assert sorted(path.name for path in (tmp_path / "doc").iterdir()) == ["mc.png", "mc.rst"]
+
+
+def test_plot_holds_every_bar_and_line(tmp_path, monkeypatch):
+    figures = []
+    monkeypatch.setattr(montecarlo.report, "save_figure", lambda figure, title, path: figures.append(figure))
+    result = made_up_result(tmp_path)
+    montecarlo.render_plot(result, "short run", tmp_path / "mc.png")
+    (figure,) = figures
+    for axis, corner in zip(figure.axes, result.corners):
+        left, right = axis.get_xlim()
+        bottom, top = axis.get_ylim()
+        bars = [patch for patch in axis.patches if hasattr(patch, "get_height")]
+        assert bars
+        for bar in bars:
+            assert bottom <= bar.get_y() and bar.get_y() + bar.get_height() <= top
+            assert left <= bar.get_x() and bar.get_x() + bar.get_width() <= right
+        for line in axis.lines:
+            assert all(left <= value <= right for value in line.get_xdata())
+        outline = [patch for patch in axis.patches if not hasattr(patch, "get_height")]
+        for patch in outline:
+            xs, ys = patch.get_xy().T
+            assert xs.min() >= left and xs.max() <= right and ys.max() <= top
+        # the legend sits in the upper part that the headroom keeps free of bars
+        tallest = max(bar.get_height() for bar in bars)
+        assert tallest <= top / 1.5 + 1e-9
 
 
 def test_nothing_half_written(tmp_path, monkeypatch):

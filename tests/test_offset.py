@@ -21,7 +21,7 @@ def test_gate_source_is_offset(volts, tmp_path):
     # mismatch off; the BL gate sits `volts` below BL, so BL must be that much higher for OUT
     result = offset(with_gate_offset(CELL.read_text(), volts), tmp_path)
     assert result["offset_mv"] == pytest.approx(volts * 1e3, abs=0.5)
-    assert 0 <= result["hysteresis_mv"] <= 0.25
+    assert result["offset_b2b_mv"] == pytest.approx(volts * 1e3, abs=0.5)
 
 
 @pytest.mark.ngspice
@@ -41,23 +41,31 @@ def test_trip_point_past_range_prints_nothing(volts, says, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_memory_restarts_fine_ramp(tmp_path):
-    # the stand-in's trip points and its two restarts are worked out in its header
-    result = offset((CASES / "hysteretic_latch.spice").read_text(), tmp_path)
-    assert result["offset_mv"] == pytest.approx(20.125, abs=0.01)
-    assert result["hysteresis_mv"] == pytest.approx(0.5, abs=0.01)
-    assert result["offset_steps"] == 80
+def test_each_state_has_its_own_trip_point(tmp_path):
+    # the stand-in's two trip points are worked out in its header
+    result = offset((CASES / "idle_memory_latch.spice").read_text(), tmp_path)
+    assert result["offset_mv"] == pytest.approx(20.1, abs=0.1)
+    assert result["offset_b2b_mv"] == pytest.approx(9.16, abs=0.15)
+    assert result["offset_steps"] == 26
 
 
 @pytest.mark.ngspice
-def test_sample_kept_over_ramp(tmp_path):
+def test_read_after_idle_starts_from_rest(tmp_path):
+    # mismatch off; the common source as the deciding EN edge starts, against its DC value
+    result = offset(CELL.read_text(), tmp_path)
+    assert abs(result["rest_cs_mv"]) < 10
+    assert result["b2b_cs_mv"] < -100, "the back-to-back read had no EN cycle before it"
+
+
+@pytest.mark.ngspice
+def test_sample_kept_over_every_decision(tmp_path):
     # every device's threshold shift is printed after each step of a mismatch sample, and must
     # not change from the first step to the last
     cells = CELL.read_text()
     devices = re.findall(r"^X(\S+) \S+ \S+ \S+ \S+ (\S+) ", cells, flags=re.MULTILINE)
     probes = "\n".join(f"  let shift_{name.lower()} = @m.xdut.x{name.lower()}.m{model}[delvto]\n"
                        f"  print shift_{name.lower()}" for name, model in devices)
-    bench = BENCH.read_text().replace("  destroy all\n", f"{probes}\n  destroy all\n", 1)
+    bench = BENCH.read_text().replace("    destroy all\n", f"{probes}\n    destroy all\n", 1)
     assert bench != BENCH.read_text()
 
     result = sim.run(bench, cells, CORNER, expect=("offset_mv",), name="offset", folder=tmp_path,
@@ -67,5 +75,5 @@ def test_sample_kept_over_ramp(tmp_path):
     shifts = {name: result.all(f"shift_{name.lower()}") for name, _ in devices}
     for name, values in shifts.items():
         assert len(values) == steps, name
-        assert len(set(values)) == 1, f"{name} changed its threshold shift during the ramp"
+        assert len(set(values)) == 1, f"{name} changed its threshold shift between decisions"
     assert len({values[0] for values in shifts.values()}) == len(devices), "mismatch is not on"
