@@ -1,5 +1,7 @@
-* delay: enable to output at a 50 mV bitline split, both signs
-* BL above BLB in the first cycle (OUT rises), BLB above BL in the second (OUTB rises)
+* delay: enable to output at a 50 mV bitline split, both signs, after idle and back to back
+* the first transient starts with BL above BLB (OUT rises), the second with BLB above BL (OUTB
+* rises), and each turns the split over for its second cycle. delay_pos_ps and delay_neg_ps are
+* each printed twice, the read after idle first.
 
 .include $ROOT/benches/fixture.sp
 
@@ -13,12 +15,34 @@ Xdut bl blb en out outb vdd vss sense_amp
 
 .control
 tran 2p 16n
-let half = v(vdd)[0] / 2
-meas tran delay_pos trig v(en) val=$&half rise=1 targ v(out) val=$&half rise=1
-meas tran delay_neg trig v(en) val=$&half rise=2 targ v(outb) val=$&half rise=1
-let delay_pos_ps = delay_pos * 1e12
-let delay_neg_ps = delay_neg * 1e12
-print delay_pos_ps delay_neg_ps
+let high = v(vdd)[0]
+let low = high - 0.05
+let half = high / 2
+set high = "$&high"
+set low = "$&low"
+set half = "$&half"
+meas tran delay_pos trig v(en) val=$half rise=1 targ v(out) val=$half rise=1
+meas tran delay_neg trig v(en) val=$half rise=2 targ v(outb) val=$half rise=1
+let pos_idle = delay_pos * 1e12
+let neg_b2b = delay_neg * 1e12
+set pos_idle = "$&pos_idle"
+set neg_b2b = "$&neg_b2b"
+destroy all
+
+alter @vbl[pwl] = [ 0 $low 8n $low 8.1n $high ]
+alter @vblb[pwl] = [ 0 $high 8n $high 8.1n $low ]
+tran 2p 16n
+meas tran delay_neg trig v(en) val=$half rise=1 targ v(outb) val=$half rise=1
+meas tran delay_pos trig v(en) val=$half rise=2 targ v(out) val=$half rise=1
+let pos_b2b = delay_pos * 1e12
+let neg_idle = delay_neg * 1e12
+set pos_b2b = "$&pos_b2b"
+set neg_idle = "$&neg_idle"
+
+echo "delay_pos_ps = $pos_idle"
+echo "delay_pos_ps = $pos_b2b"
+echo "delay_neg_ps = $neg_idle"
+echo "delay_neg_ps = $neg_b2b"
 .endc
 
 .end

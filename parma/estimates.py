@@ -1,8 +1,9 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from parma import equations, netlist, sim
+from parma import equations, netlist, pex, sim
 from parma.errors import ParmaError
 
 
@@ -12,7 +13,6 @@ class EstimateError(ParmaError):
 
 # stimulus of the delay and energy benches
 SPLIT = 0.05
-LOAD = 10e-15
 FREQUENCY = 100e6
 
 PARAMETERS = ("id", "gm", "vth", "cgg", "cdd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
@@ -30,24 +30,16 @@ INSTANCE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__[
 CLOSED_OHM = 1e-3
 OPEN_OHM = 1e15
 
-# EN driver and output loads as in the delay and energy benches. The holds reach the latch
-# outputs by their flattened names and stay open unless a state closes them.
-FIXTURE = """\
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vdden vdden 0 {vdd}
-Vclk clk 0 0
-Xdrv1_n enb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdrv1_p enb clk vdden vdden sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xdrv2_n en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdrv2_p en enb vdden vdden sky130_fd_pr__pfet_01v8 w=2 l=0.15
+FIXTURE = sim.ROOT / "benches" / "fixture.sp"
+LOADS = re.compile(r"^Cout\s+out\s+0\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
+# the holds reach the latch outputs by their flattened names and stay open unless a state closes them
+STIMULUS = """\
+Vclk clk 0 0
 Vbl bl 0 {common_mode}
 Vblb blb 0 {common_mode}
 
 Xdut bl blb en out outb vdd vss sense_amp
-Cout out 0 {load}
-Coutb outb 0 {load}
 
 Vhold_a hold_a 0 0
 Vhold_b hold_b 0 0
@@ -55,6 +47,22 @@ Rhold_a xdut.qa hold_a {open}
 Rhold_b xdut.qb hold_b {open}
 Rtie xdut.qa xdut.qb {open}
 """
+
+
+def fixture(path=FIXTURE):
+    """The supplies, EN driver and output loads of the benches, and the load on OUT in farads."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise EstimateError(f"the bench fixture {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise EstimateError(f"the bench fixture {path} cannot be read: {error}") from None
+    loads = LOADS.findall(text)
+    load = pex.value(loads[0]) if len(loads) == 1 else None
+    if load is None or load <= 0:
+        raise EstimateError(f"the bench fixture {path} has no single load Cout out 0 C with a capacitance C")
+    return text, load
 
 
 @dataclass(frozen=True)
@@ -94,12 +102,13 @@ def _alterations(vdd):
     }
 
 
-def bench(cells, corner):
+def bench(cells, corner, path=FIXTURE):
     """The deck that takes the four operating points of the estimate in one ngspice run."""
-    everything = devices(cells, "xdut.") + devices(FIXTURE)
-    fixture = FIXTURE.format(vdd=corner.vdd, common_mode=corner.vdd - SPLIT / 2, load=LOAD, open=OPEN_OHM)
+    drive, _ = fixture(path)
+    everything = devices(cells, "xdut.") + devices(drive)
+    stimulus = STIMULUS.format(common_mode=f"{corner.vdd - SPLIT / 2:g}", open=f"{OPEN_OHM:g}")
     lines = ["* estimate: operating points of the latch for the delay and energy equations", "",
-             fixture, ".control"]
+             drive, stimulus, ".control"]
     for state, alterations in _alterations(corner.vdd).items():
         lines += [f"* {state}", *alterations, "op"]
         names = []
@@ -244,10 +253,11 @@ def _check_states(points, vdd):
                                 f"so that state is not the one the estimate reads")
 
 
-def extract(figures, cells, corner):
-    """The estimate from the printed figures of `bench(cells, corner)`."""
+def extract(figures, cells, corner, path=FIXTURE):
+    """The estimate from the printed figures of `bench(cells, corner, path)`."""
+    drive, load = fixture(path)
     cell = devices(cells, "xdut.")
-    driver = devices(FIXTURE)
+    driver = devices(drive)
     points = _Points(figures, cell, driver)
     _check_states(points, corner.vdd)
 
@@ -278,7 +288,7 @@ def extract(figures, cells, corner):
         c_p=points.swing("qa", cell),
         c_x=sum(points.swing(node, cell) for node in x_nodes),
         c_clock=points.swing("EN", cell),
-        c_output=points.swing("OUT", cell) + LOAD,
+        c_output=points.swing("OUT", cell) + load,
         c_driver=points.swing("enb", driver) + points.swing("en", driver),
     )
 

@@ -32,13 +32,14 @@ CONNECTIONS = {
 }
 DEVICES = tuple(CONNECTIONS)
 
-# EN of the balance bench is high from 0.55 ns to 3 ns; a stop at 2.9 ns gives the latch as long as
-# the bench's own second cycle. The trip point is bisected over +-160 mV in 14 halvings, to 0.0195 mV.
+# EN of the balance bench is high from 0.55 ns to 3 ns; a stop at 2.9 ns reads the decision where
+# the bench reads its read after idle. The trip point is bisected over +-160 mV in 14 halvings, to 0.0195 mV.
 TRIP = Bisection("weights", 0.16, 14, (2.9e-9,), 10e-12)
 SPLIT = ["  alter @vbl[pwl] = [ 0 $&split 3.2n $&split 3.3n $&split ]"]
 # the weight of latch_nb in the schematic at tt_1v98 was -32.60 mV at the default reltol of 1e-3,
 # -33.44 mV at 3e-5 and -33.79 mV at 1e-7, where steps of 2 ps instead of 10 ps changed nothing
 RELTOL = 1e-7
+PRINTED = 5e-7
 
 DUT = re.compile(r"^(X\S+)\s.*\s(\S+)\s*$", re.IGNORECASE)
 
@@ -237,7 +238,9 @@ def run(schematic, extracted, design=DESIGN, corners=CORNERS, shift_mv=SHIFT_MV,
     for view in VIEWS:
         for corner in corners:
             nominals = [result.trip(view, corner, device).nominal_mv for device in devices]
-            if max(nominals) - min(nominals) > TRIP.resolution_v * 1e3:
+            # ngspice prints 7 significant digits, so each printed trip point may be off by half the last
+            allowed = TRIP.resolution_v * 1e3 + 2 * PRINTED * max(abs(value) for value in nominals)
+            if max(nominals) - min(nominals) > allowed:
                 raise WeightsError(f"the {view} at {corner} gave trip points of {min(nominals):+.4f} to "
                                    f"{max(nominals):+.4f} mV with no shift in runs of the same circuit")
     return result

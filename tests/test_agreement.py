@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from spicelib import RawWrite, Trace
 
 from parma import agreement, cli, design, netlist, sim
 from parma.agreement import AgreementError, Comparison, Nominal, Point, Sizing
@@ -129,6 +130,49 @@ def test_nominal_figures_in_triode_at_turn_on():
 def test_nominal_figures_refused(vs, va, t_end, message):
     with pytest.raises(AgreementError, match=re.escape(message)):
         agreement.nominal_figures(TIMES, vs, va, VTH_TRACE, V_INPUT, t_end)
+
+
+def write_raw(path, plot, traces):
+    raw = RawWrite(plot_name=plot, numtype="double")
+    for name, values in traces.items():
+        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        raw.add_trace(Trace(name, np.asarray(values, dtype=float), whattype=kind, numerical_type="double"))
+    raw.save(str(path))
+
+
+# qa falls at 1 V/ns from 300 ps and at 3 V/ns from 600 ps, so it crosses VDD - |V_TP| = 1.1512 V at
+# 649.6 ps, between two samples. V_S falls at 0.5 V/ns from t_m and at 1.5 V/ns from 600 ps, so both
+# k_B and C depend on that time.
+def test_read_nominal_turn_on_between_samples(tmp_path):
+    sizing = design.load(SIZING)
+    _, fingers = agreement.instrument(netlist.render(sizing))
+    gates = np.round(np.arange(0.3, VDD + 1e-9, 0.01), 2)
+    write_raw(tmp_path / "probe.raw", "DC transfer characteristic",
+              {"v(pg)": gates, "i(vprobe_input)": -1e-4 / 2 * (gates - 0.2) ** 2,
+               "i(vprobe_latch_n)": -2e-4 / 2 * (gates - 0.25) ** 2})
+
+    traces = {"time": TIMES, "v(en)": ramp([(0, 0), (50e-12, 0), (70e-12, VDD), (1e-9, VDD)]),
+              "v(s)": ramp([(0, 1.3), (100.5e-12, 1.3), (551e-12, 0.399), (600e-12, 0.3745),
+                            (1e-9, 0.3745 - 1.5e9 * 400e-12)]),
+              "v(qa)": ramp([(0, VDD), (300e-12, VDD), (600e-12, 1.3), (1e-9, 1.3 - 3e9 * 400e-12)])}
+    for finger in fingers:
+        if finger.pair == "input":
+            traces[f"v({finger.drain})"] = SEED_VA
+        if finger.pair == "latch_n" and finger.side == "a":
+            traces[agreement._bsim(finger.name, finger.model, "id")] = np.full(TIMES.size, 10e-6)
+    first = agreement._one(fingers, "input")
+    traces[agreement._bsim(first.name, first.model, "vth")] = VTH_TRACE
+    write_raw(tmp_path / "nominal.raw", "Transient Analysis", traces)
+
+    figures = {"vt_input": 0.5, "vt_latch_n": 0.625, "vt_latch_p": 0.4488, "vt_precharge": 0.4}
+    nominal = agreement.read_nominal(tmp_path, figures, fingers, sizing, VDD, 0.0)
+    stop = 649.6e-12
+    assert nominal.t_start == pytest.approx(201e-12, rel=1e-9)
+    assert nominal.t_m == pytest.approx(551e-12, rel=1e-9)
+    assert nominal.kb == pytest.approx((0.5e9 * 49e-12 + 1.5e9 * (stop - 600e-12)) / (stop - 551e-12), rel=1e-6)
+    assert nominal.c == pytest.approx(20e-6 * (stop - TIMES[70]) / 0.4488, rel=1e-6)
+    assert nominal.beta_input == pytest.approx(1e-4 * sizing["input_a"].nf, rel=1e-9)
+    assert nominal.beta_latch == pytest.approx(2e-4 * sizing["latch_na"].nf, rel=1e-9)
 
 
 # output capacitance
@@ -356,6 +400,26 @@ def test_current_source_adds_four_percent(tmp_path):
     assert result["input_channel"] == pytest.approx(-result["input_before"], rel=1e-4)
 
 
+# the stand-in's outputs take the sign of the split less 100 mV only from 3 ns, so every split of
+# the bisection is decided by its run to the long stop
+LATE_DECISION = """\
+* outputs that decide at 3 ns
+Vbl bl 0 0
+Vblb blb 0 0
+Bout out 0 v = {vdd} * u(time - 3e-9) * u(v(bl) - v(blb) - 0.1)
+Boutb outb 0 v = {vdd} * u(time - 3e-9) * u(v(blb) - v(bl) + 0.1)
+"""
+
+
+@pytest.mark.ngspice
+def test_split_decided_by_the_long_stop(tmp_path):
+    deck = "\n".join([LATE_DECISION, ".control", *agreement.TRIP.full(1.62), *agreement._bisection("late"),
+                      ".endc"]) + "\n"
+    result = sim.run(deck, "", "tt_1v62", name="late", folder=tmp_path)
+    assert agreement.TRIP.failures(result.log.read_text(errors="replace")) == []
+    assert abs(result["trip_late_mv"] - 100.0) <= STEP_MV
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_page_gives_latch_threshold_weight(order):
     # 8% of 625 mV is 50 mV, so simulated trip points of 100 and 25 mV are weights of 2 and 0.5
@@ -363,3 +427,28 @@ def test_page_gives_latch_threshold_weight(order):
     page = agreement.render_doc([Sizing(Path("x.toml"), tuple(points[::order]))], "a test", "plot.png")
     assert "the simulations give 0.50 to 2.00 on x." in " ".join(page.split())
     assert "input common modes of VDD − 500 mV, VDD − 100 mV." in " ".join(page.split())
+
+
+# the plot
+
+def test_plot_holds_every_point(tmp_path, monkeypatch):
+    from matplotlib import pyplot
+
+    figures = []
+    monkeypatch.setattr(agreement.report, "save_figure", lambda figure, text, path: figures.append(figure))
+    sizings = [Sizing(Path("x.toml"), (point(-0.5, {"input_beta": 1.31}), point(-0.1, {"latch_vt": 0.69}))),
+               Sizing(Path("y.toml"), (point(-0.3, {"load": 0.2, "input_vt": 3.0}),))]
+    agreement.render_plot(sizings, "a test", tmp_path / "plot.png")
+    (figure,) = figures
+    try:
+        plotted = 0
+        for axis in figure.axes:
+            (left, right), (bottom, top) = axis.get_xlim(), axis.get_ylim()
+            # the lines of equality and tolerance are guides that the axes clip
+            points = [offset for collection in axis.collections for offset in collection.get_offsets()]
+            for x, y in points:
+                assert left <= x <= right and bottom <= y <= top, (axis.get_title(), x, y)
+            plotted += len(points)
+        assert plotted == 15
+    finally:
+        pyplot.close(figure)

@@ -37,9 +37,10 @@ def estimate(sizing, tmp_path_factory):
 @pytest.fixture(scope="module")
 def delay_run(sizing, tmp_path_factory):
     bench = (ROOT / "benches" / "delay.sp").read_text()
-    bench, count = re.subn(r"^print delay_pos_ps delay_neg_ps\n", lambda match: match[0] + LATCH_SPLIT, bench,
+    # the first transient holds the read after idle of OUT and the back-to-back read of OUTB
+    bench, count = re.subn(r"^destroy all\n", lambda match: LATCH_SPLIT + match[0], bench, count=1,
                            flags=re.MULTILINE)
-    assert count == 1, "the delay bench no longer prints delay_pos_ps and delay_neg_ps on one line"
+    assert count == 1, "the delay bench no longer ends its first transient with destroy all"
     return sim.run(bench, netlist.render(sizing), CORNER, ["delay_pos_ps", "latch_pos_ps", "latch_neg_ps"],
                    name="delay", folder=tmp_path_factory.mktemp("delay"))
 
@@ -140,3 +141,69 @@ def test_no_tail_current(sizing):
 def test_cell_without_devices():
     with pytest.raises(EstimateError, match="no nfet_01v8 or pfet_01v8 instance"):
         estimates.extract({}, ".subckt sense_amp BL BLB EN OUT OUTB VDD VSS\n.ends sense_amp\n", CORNER)
+
+
+# the fixture and the operating points
+
+def test_bitlines_at_the_common_mode_of_the_benches(sizing):
+    # the delay and energy benches hold one bitline at VDD and the other 50 mV below
+    deck = estimates.bench(netlist.render(sizing), CORNER)
+    levels = re.findall(r"^Vblb? blb? 0 (\S+)$", deck, re.MULTILINE)
+    assert [float(level) for level in levels] == [pytest.approx(1.955, abs=1e-9)] * 2
+
+
+def test_fixture_is_that_of_the_benches(sizing):
+    deck = estimates.bench(netlist.render(sizing), CORNER)
+    fixture = (ROOT / "benches" / "fixture.sp").read_text()
+    assert fixture in deck
+    for name in ("delay", "energy", "offset", "balance"):
+        assert ".include $ROOT/benches/fixture.sp" in (ROOT / "benches" / f"{name}.sp").read_text()
+    assert estimates.fixture()[1] == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    ("Vdd vdd 0 {vdd}\n", "no single load"),
+    ("Cout out 0 ten\n", "no single load"),
+    ("Cout out 0 10f\nCout out 0 20f\n", "no single load"),
+])
+def test_bad_fixture_refused(sizing, tmp_path, text, message):
+    path = tmp_path / "fixture.sp"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(EstimateError, match=message):
+        estimates.bench(netlist.render(sizing), CORNER, path)
+
+
+def volts_of(state, node, fraction):
+    return {f"{state}_v_{node}": fraction * CORNER.vdd}
+
+
+@pytest.mark.parametrize("state, node, fraction, holds", [
+    ("decided", "qa", 0.099, True),
+    ("decided", "qa", 0.101, False),
+    ("metastable", "qa", 0.101, True),
+    ("metastable", "qa", 0.099, False),
+    ("metastable", "qa", 0.899, True),
+    ("metastable", "qa", 0.901, False),
+    ("decided", "qb", 0.901, True),
+    ("decided", "qb", 0.899, False),
+    ("precharged", "qa", 0.899, False),
+])
+def test_state_voltage_just_inside_and_past_its_limit(sizing, state, node, fraction, holds):
+    cells = netlist.render(sizing)
+    figures = synthetic(cells, **volts_of(state, node, fraction))
+    if holds:
+        estimates.extract(figures, cells, CORNER)
+    else:
+        with pytest.raises(EstimateError, match=f"{node} is at .* in the {state} state"):
+            estimates.extract(figures, cells, CORNER)
+
+
+@pytest.mark.parametrize("state, node, level", [("decided", "qa", 0.1), ("metastable", "qa", 0.1),
+                                                ("metastable", "qa", 0.9), ("decided", "qb", 0.9)])
+def test_state_voltage_exactly_at_its_limit_fails(sizing, state, node, level):
+    cells = netlist.render(sizing)
+    figures = synthetic(cells, **{f"{state}_v_{node}": level * CORNER.vdd})
+    with pytest.raises(EstimateError, match=f"{node} is at .* in the {state} state"):
+        estimates.extract(figures, cells, CORNER)

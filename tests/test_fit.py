@@ -1,10 +1,11 @@
-import os
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from parma import fit, mismatch
+from parma import workers as workers_module
 from parma.errors import SimError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,6 +81,14 @@ def test_repeated_sample_refused():
         fit.read_samples(repeated, 3, 5, "case")
 
 
+def test_long_garbled_line_cut_to_80_characters():
+    line = "nominal gate " + " ".join(f"{0.3 + 0.01 * index:.2f}" for index in range(40)) + " b 1e-6"
+    assert len(line) > 160
+    with pytest.raises(SimError) as caught:
+        fit.read_nominal(line + "\n", "case")
+    assert str(caught.value) == f"case: garbled line {line[:80]!r}, expected 'a'"
+
+
 # limits
 
 def test_size_limits():
@@ -111,6 +120,86 @@ def test_counts_refused(tmp_path):
     with pytest.raises(fit.FitError, match="worker count must be at least 1, not 0"):
         fit.fit(FIVE, samples=40, workers=0, runs=tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+# decks
+
+# the PMOS pair is the NMOS pair mirrored about ground, so both drains sit at -VDS and the gate sweeps down
+@pytest.mark.parametrize("kind, drain, sweeps", [
+    ("nmos", "1.8", ["dc vg 0.3000 1.8000 0.0100", "dc vg 0.7600 0.9600 0.0500"]),
+    ("pmos", "-1.8", ["dc vg -0.3000 -1.8000 -0.0100", "dc vg -0.7600 -0.9600 -0.0500"]),
+])
+def test_bench_bias(kind, drain, sweeps):
+    size = fit.Size(kind, 1.0, 0.15)
+    decks = (fit.nominal_bench(size), fit.monte_carlo_bench(size, (0.76, 0.81, 0.86, 0.91, 0.96), 4, 5))
+    for deck, sweep in zip(decks, sweeps):
+        lines = [line.strip() for line in deck.splitlines()]
+        sources = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("V")}
+        assert sources == {"Vg": ["g", "0", "0"], "Vda": ["da", "0", drain], "Vdb": ["db", "0", drain]}
+        assert [line.split()[1:] for line in lines if line.startswith("X")] == \
+            [[side, "g", "0", "0", size.model, "w=1", "l=0.15"] for side in ("da", "db")]
+        assert [line for line in lines if line.startswith("dc ")] == [sweep]
+
+
+# the page
+
+def synthetic_fit():
+    random = np.random.default_rng(7)
+    seeds = iter(range(fit.FIRST_SEED, fit.FIRST_SEED + 20))
+
+    def pair(kind, w, l, fingers=1):
+        scale = 1 / math.sqrt(w * l * fingers)
+        dvt = random.normal(0, 3e-3 * scale, 40)
+        return fit.Pair(fit.Size(kind, w, l, fingers), next(seeds), (0.76, 0.81, 0.86, 0.91, 0.96), dvt,
+                        random.normal(0, 1e-3 * scale, 40) + 2 * dvt, random.normal(0, 3.3e-3 * scale, 40),
+                        Path("log"))
+
+    devices = {kind: fit.fit_device(kind, [pair(kind, w, l) for w, l in FIVE[kind]]) for kind in fit.MODELS}
+    checked = [pair(*check) for check in fit.CHECKS]
+    checks = tuple(fit.Check(one, fit.predicted_sigma_vt(devices[one.size.kind], one.size)) for one in checked)
+    return fit.Fit(devices, 40, checks)
+
+
+def table(page, title):
+    lines = page.splitlines()
+    start = lines.index(f".. list-table:: {title}") + 3
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[len("     - "):])
+        else:
+            break
+    return rows[1:]
+
+
+def test_page_current_factor_columns_match_fit():
+    result = synthetic_fit()
+    page = fit.render_doc(result, "a test", "plot.png")
+    for kind, device in result.devices.items():
+        rows = table(page, f"Current factor of the {kind.upper()} pairs")
+        assert len(rows) == len(device.pairs)
+        for row, pair, law in zip(rows, device.pairs, device.beta.predict(device.beta.x)):
+            assert row[0] == f"{pair.size.w:g}/{pair.size.l:g}"
+            assert float(row[1]) == pytest.approx(pair.sigma_beta * 100, abs=5e-4)
+            assert float(row[2]) == pytest.approx(law * 100, abs=5e-4)
+
+
+def test_page_threshold_columns_match_fit():
+    result = synthetic_fit()
+    page = fit.render_doc(result, "a test", "plot.png")
+    for kind, device in result.devices.items():
+        rows = table(page, f"Threshold of the {kind.upper()} pairs")
+        assert len(rows) == len(device.pairs)
+        for row, pair in zip(rows, device.pairs):
+            assert float(row[4]) == pytest.approx(pair.sigma_vt * 1000, abs=5e-3)
+            assert float(row[9]) == pytest.approx(pair.sigma_card * 1000, abs=5e-3)
+    rows = table(page, "Model against pairs outside the fit")
+    assert [row[0] for row in rows] == [str(check.pair.size) for check in result.checks]
+    for row, check in zip(rows, result.checks):
+        assert float(row[2]) == pytest.approx(check.pair.sigma_vt * 1000, abs=5e-3)
+        assert float(row[3]) == pytest.approx(check.predicted * 1000, abs=5e-3)
 
 
 # runs of ngspice
@@ -150,7 +239,7 @@ def test_five_sizes_accepted(tmp_path):
 
 @pytest.fixture(scope="module")
 def short_fit(tmp_path_factory):
-    return fit.fit(samples=40, workers=os.cpu_count(), runs=tmp_path_factory.mktemp("fit"))
+    return fit.fit(samples=40, workers=workers_module.available(), runs=tmp_path_factory.mktemp("fit"))
 
 
 @pytest.mark.ngspice

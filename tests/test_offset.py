@@ -45,7 +45,7 @@ def test_each_state_has_its_own_trip_point(tmp_path):
     # the stand-in's two trip points are worked out in its header
     result = offset((CASES / "idle_memory_latch.spice").read_text(), tmp_path)
     assert result["offset_mv"] == pytest.approx(20.1, abs=0.1)
-    assert result["offset_b2b_mv"] == pytest.approx(9.16, abs=0.15)
+    assert result["offset_b2b_mv"] == pytest.approx(10.07, abs=0.15)
     assert result["offset_steps"] == 26
 
 

@@ -128,6 +128,66 @@ def test_bad_netlist_refused(text, message, tmp_path, capsys):
     assert not runs.exists()
 
 
+# the balance bench
+
+BALANCE = ROOT / "benches" / "balance.sp"
+DUT_LINE = "Xdut bl blb en out outb vdd vss sense_amp\n"
+
+
+def test_balance_bench_read():
+    circuit, dut = weights.fixture(BALANCE)
+    assert dut == "xdut"
+    assert DUT_LINE in circuit + "\n" and ".control" not in circuit.lower()
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(DUT_LINE, DUT_LINE + DUT_LINE.replace("Xdut", "Xtwin")),
+    lambda text: text + "\n.control\necho again\n.endc\n",
+    lambda text: re.sub(r"^\.control\b.*?^\.endc\n", "", text, flags=re.MULTILINE | re.DOTALL),
+], ids=["two-cells", "two-control-blocks", "no-control-block"])
+def test_balance_bench_refused(edit, tmp_path):
+    text = edit(BALANCE.read_text())
+    assert text != BALANCE.read_text()
+    path = tmp_path / "balance.sp"
+    path.write_text(text)
+    with pytest.raises(ParmaError, match="does not hold one sense_amp and one control block"):
+        weights.fixture(path)
+
+
+# trip points of the runs
+
+def stand_in_runs(monkeypatch, folder, nominals):
+    """Arguments of weights.run for runs that give each device's nominal trip point in mV."""
+    def stand_in(job, cells, counts, shift_mv, balance):
+        return weights.Trip(job, nominals[job.device], nominals[job.device] + shift_mv, job.folder / "deck.log")
+
+    monkeypatch.setattr(weights, "run_job", stand_in)
+    monkeypatch.setattr(weights.workers_module, "run_all",
+                        lambda function, jobs, workers, what: [function(job) for job in jobs])
+    return {"corners": ["tt_1v62"], "workers": 1, "runs": folder, "devices": list(nominals)}
+
+
+# 14 halvings of +-160 mV leave a bracket of 0.0195 mV, so two bisections of the same circuit may
+# differ by one step and no more
+@pytest.mark.parametrize("spread_mv, refused", [(0.0, False), (0.019, False), (0.03, True)])
+def test_nominal_trip_points_within_one_step(spread_mv, refused, tmp_path, monkeypatch):
+    arguments = stand_in_runs(monkeypatch, tmp_path, {"input_a": 0.0, "input_b": spread_mv})
+    if refused:
+        message = f"the schematic at tt_1v62 gave trip points of +0.0000 to +{spread_mv:.4f} mV with no shift"
+        with pytest.raises(ParmaError, match=re.escape(message)):
+            weights.run(SCHEMATIC, SCHEMATIC, **arguments)
+    else:
+        result = weights.run(SCHEMATIC, SCHEMATIC, **arguments)
+        assert result.trip("extracted", "tt_1v62", "input_b").nominal_mv == spread_mv
+        assert result.trip("schematic", "tt_1v62", "input_a").weight_mv == weights.SHIFT_MV
+
+
+# the midpoints of two neighbouring brackets, 1.240234375 and 1.259765625 mV, as ngspice prints them
+def test_neighbouring_brackets_as_printed_accepted(tmp_path, monkeypatch):
+    arguments = stand_in_runs(monkeypatch, tmp_path, {"input_a": 1.240234, "input_b": 1.259766})
+    weights.run(SCHEMATIC, SCHEMATIC, **arguments)
+
+
 # runs of ngspice
 
 @pytest.mark.ngspice
