@@ -1,7 +1,7 @@
 * delay: enable to output at a 50 mV bitline split, both signs, after idle and back to back
 * the first transient starts with BL above BLB (OUT rises), the second with BLB above BL (OUTB
 * rises), and each turns the split over for its second cycle. delay_pos_ps and delay_neg_ps are
-* each printed twice, the read after idle first.
+* each printed twice, the read after idle first. The edge of EN is printed as well.
 
 .include $ROOT/benches/fixture.sp
 
@@ -27,6 +27,15 @@ let pos_idle = delay_pos * 1e12
 let neg_b2b = delay_neg * 1e12
 set pos_idle = "$&pos_idle"
 set neg_b2b = "$&neg_b2b"
+
+* the edge that the driver gives EN, 10% to 90%
+let bottom = high * 0.1
+let top = high * 0.9
+meas tran en_rise trig v(en) val=$&bottom rise=1 targ v(en) val=$&top rise=1
+meas tran en_fall trig v(en) val=$&top fall=1 targ v(en) val=$&bottom fall=1
+let en_rise_ps = en_rise * 1e12
+let en_fall_ps = en_fall * 1e12
+print en_rise_ps en_fall_ps
 destroy all
 
 alter @vbl[pwl] = [ 0 $low 8n $low 8.1n $high ]
