@@ -7,7 +7,8 @@ the plan alone, with nothing simulated. Each of S1 to S4 was then checked here w
 simulation that shows it, where the part exists. The findings L1 to L5 come from a review of
 the plan's second layout, the second stage of the optimiser and the rows known to be hard. The
 findings T1 to T4 come from a review of the third revision of the plan: R and C extraction, the
-read after idle and a narrower input finger. The table gives, for each finding, the failing case, its severity, the fix and the test or run that
+read after idle and a narrower input finger. T5 to T7 are faults of the project's own measurement
+and checks that the same review found. The table gives, for each finding, the failing case, its severity, the fix and the test or run that
 covers it. Where the part that a finding concerns is not built yet, the last column names that
 part and the test that it must bring.
 
@@ -51,8 +52,8 @@ part and the test that it must bring.
        trip point in some of the 40 samples. signoff voids those runs, which is no catch. A finger
        cut below 0.42 µm leaves the kit's model bins, and every run errors.
      - high
-     - The offset ramp runs coarsely from −160 mV and then finely around the coarse trip point, so
-       every sample prints a finite offset. The fault patch cuts the finger count or the finger
+     - The offset bench bisects the trip point from ±160 mV, every decision from the operating
+       point, so every sample prints a finite offset. The fault patch cuts the finger count or the finger
        width, whichever stays at or above 0.42 µm. Otherwise the fault is a listed miss.
      - ``tests/test_offset.py`` places trip points at ±155 mV, which print, and at ±165 mV,
        which print no offset. Every one of the 240 sign-off runs prints an offset. The
@@ -122,8 +123,9 @@ part and the test that it must bring.
        at 24 s of a core a run, the offset runs alone would need about 145 minutes on two cores
        against 60.
      - high
-     - The offset bench is a stepped ramp that stops at the trip point (at most 5 s of a core a
-       run). The offset is held by a typical and an extremes row, and the quarter-width fault
+     - The offset bench is a control loop of short transients in one ngspice process that stops at
+       the trip point (at most 5 s of a core a run). It bisects, because no decision remembers
+       another (T5). The offset is held by a typical and an extremes row, and the quarter-width fault
        re-runs the typical row only. The CI budget is counted in processes.
      - The stage times that ``.ci/run`` prints on every run, and the seconds of a core of every
        offset run, which ``parma mc`` measures and ``doc/sense_amp.rst`` gives for the sign-off
@@ -138,7 +140,7 @@ part and the test that it must bring.
      - Comes with the optimiser. On the committed sizing, the upper 95% confidence bound of sigma
        from ``make mc`` must be at most 12 mV, and the 40-sample rows must pass at every corner.
    * - S1
-     - The offset ramp stepped its input with ``alterparam``, which takes effect in ngspice only
+     - The offset bench stepped its input with ``alterparam``, which takes effect in ngspice only
        after ``reset``, and in the project's own Monte Carlo a ``reset`` draws a new mismatch
        sample. Each step would then see other thresholds, and the measured sigma would be too low.
      - high
@@ -150,7 +152,7 @@ part and the test that it must bring.
        without ``.option seed``, seeded by ``setseed``, because ``set rndseed`` left ngspice 45
        unseeded and two runs then drew different samples.
      - ``tests/test_offset.py`` prints the threshold shift of every device of a mismatch sample
-       after each step of the ramp, and requires each to stay the same from the first step to the
+       after each decision, and requires each to stay the same from the first decision to the
        last and the shifts of the devices to differ from one another.
    * - S2
      - On a continuous dummy, A, B, B, A, dummy strip, qa takes the two end drains and qb one shared
@@ -293,10 +295,12 @@ part and the test that it must bring.
        or the resistance of the layout).
      - ``signoff sim`` of the delay bench on Magic's R and C netlist of commit d0f76e9 gives at
        most 396.3 ps (``delay_pos``) and 362.4 ps (``delay_neg``), both at ss_1v62, so no mend was
-       needed. The sign-off run of every landing holds both rows at every corner. The fault
-       ``tail_minimum`` of ``signoff/sense_amp.toml``, one tail finger of 0.42 µm, fails
-       ``delay_pos`` at 817.1 ps at ss_1v62, and at five of the six corners, in the sign-off run
-       of ``.ci/run`` on commit d0f76e9.
+       needed. That bench took ``delay_neg`` back to back. Since it takes both signs after idle
+       and back to back (T5), the sign-off run of ``.ci/run`` on commit a19c232 gives at most
+       396.3 ps and 398.7 ps, both after idle at ss_1v62. The sign-off run of every landing holds
+       both rows at every corner. The fault ``tail_minimum`` of ``signoff/sense_amp.toml``, one
+       tail finger of 0.42 µm, fails ``delay_pos`` at 817.1 ps at ss_1v62 in the same run, with
+       10 of its 12 values over the row.
    * - T4
      - The reviewer scaled the best probe product of energy and sigma squared, 34,000 fJ·mV², by
        1.09² for the read after idle, which would put the least sigma at 250 fJ at 12.7 mV.
@@ -305,3 +309,39 @@ part and the test that it must bring.
        from the operating point with EN low, which is the read after idle, so the product already
        holds that state.
      - Nothing to cover. The plan now says which state the probes measured.
+   * - T5
+     - The offset bench signed off the easier of two real states. Each decision followed an EN
+       cycle 5 ns earlier, which leaves the common source and the input-pair drains, never
+       precharged, at 1.23 V to 1.26 V against 1.52 V to 1.55 V at rest. On 200 samples (seeds
+       90001 to 90200) of the extracted netlist of commit 91290ab at tt_1v98 the bench gave a
+       sigma of 17.06 mV, and a bisection from the operating point 19.11 mV.
+     - high
+     - The offset bench bisects the read after idle, every decision from the operating point with
+       EN low, and prints it as the figure of the sign-off rows. The back-to-back read, the second
+       of two EN cycles at the same split, is printed beside it. The delay and balance benches
+       print both reads, and sign-off judges both values.
+     - ``tests/test_offset.py`` holds the common source of the read after idle within 10 mV of its
+       DC value as the deciding edge starts, with mismatch off, and holds both trip points on a
+       behavioural stand-in whose trip point falls after an EN cycle, as ``tests/test_balance.py``
+       does for the balance bench. ``make mc`` on commit 4a6185f gives a sigma of 14.70 mV and
+       15.93 mV after idle at tt_1v62 and tt_1v98 against 13.19 mV and 14.19 mV back to back
+       (``doc/montecarlo.rst``).
+   * - T6
+     - ``parma fit``, ``parma mc``, ``parma agreement`` and ``parma weights`` started
+       ``os.cpu_count()`` workers, so a run on two granted cores of an eight-core machine started
+       eight ngspice processes.
+     - medium
+     - The worker count defaults to the CPUs that the process may run on
+       (``os.sched_getaffinity``).
+     - ``tests/test_workers.py`` runs ``parma mc`` in a child process narrowed to one and to two
+       CPUs and requires that many workers.
+   * - T7
+     - Fourteen of forty single-site mutants of the project's own checks (seed 20261225) passed the
+       whole suite.
+     - medium
+     - Each surviving site has a test with the case that the finding names. The plots of
+       ``parma agreement`` and ``parma mc`` are held by tests that every plotted point and bar
+       lies inside the axes.
+     - Each of thirteen mutants, applied to a copy, fails at least one test of ``tests/``. The
+       fourteenth, the font size of the corner titles of ``doc/montecarlo.png``, changes no
+       figure and is a listed miss (``parma:miss:mutant_panel_title``).

@@ -267,10 +267,19 @@ copied from the ``.ci/run`` of commit 5153be4 and run by ngspice with and withou
 Testbenches
 -----------
 
-Every bench is run by ``signoff`` on the extracted netlist, at the corners of its rows. Each
-output drives 10 fF. EN comes from two inverters on their own supply, as from the array's timing
-chain, and their charge is counted in the energy, because an ideal source on EN would give back on
-the falling edge the charge it drew on the rising edge.
+Every bench is run by ``signoff`` on the extracted netlist, at the corners of its rows. The
+supplies, the EN driver and the output loads are written once, in ``benches/fixture.sp``, which
+every bench includes and ``parma.estimates`` reads. Each output drives 10 fF. EN comes from two
+inverters on their own supply, as from the array's timing chain, and their charge is counted in
+the energy, because an ideal source on EN would give back on the falling edge the charge it drew
+on the rising edge. The inverters are driven by a pulse with 50 ps edges. This driver stays until
+the timing chain of the 8x8 array gives the edge that the amplifier sees.
+
+The common source and the drains of the input pair are never precharged. At rest, with EN low,
+they charge through the input and latch NMOS devices to their DC values (about 1.5 V at
+tt_1v98). A decision pulls them down, and 5 ns of EN low leaves them about 0.25 V to 0.28 V
+lower, so a read that follows another finds a different circuit from a read after an idle period.
+Every bench that decides at a split runs both reads and prints a figure for each.
 
 .. list-table::
    :header-rows: 1
@@ -279,45 +288,86 @@ the falling edge the charge it drew on the rising edge.
      - Stimulus
      - Figures
    * - ``offset``
-     - One mismatch sample a run. BLB at VDD − 25 mV and BL above it by a split, stepped up from
-       −160 mV in 8 mV steps until OUT goes high, then in 0.25 mV steps up from the last low
-       coarse step until OUT goes high, and down again until it goes low. Each step runs two EN
-       cycles (2.5 ns high, 5 ns low), the first at the split of the step before, and sets the
-       source with ``alter``, so the sample's thresholds are kept. The offset is the mean of the
-       two fine trip points, each taken half a step inside the pair of splits around it, and the
-       hysteresis is their difference. A split outside ±160 mV, or an output that has not decided
-       at the end of a step, prints no offset, and the run fails.
-     - ``offset_mv``, ``hysteresis_mv``, ``offset_steps``
+     - One mismatch sample a run. BLB at VDD − 25 mV and BL above it by a split, which is set with
+       ``alter`` so that the sample's thresholds are kept. The trip point is bisected from
+       ±160 mV to a bracket of 0.16 mV, first for the read after idle, in which every decision is
+       one EN cycle from the operating point, and then for the back-to-back read, in which every
+       decision is the second of two EN cycles at the same split. The figure is the middle of the
+       last bracket. A trip point outside ±160 mV, or an output that has not decided at the end of
+       a decision, prints no offset, and the run fails. The shift of the common source from its
+       operating point, as the deciding clock edge starts, is printed for both reads.
+     - ``offset_mv`` (after idle, the figure of the sign-off rows), ``offset_b2b_mv``,
+       ``rest_cs_mv``, ``b2b_cs_mv``, ``offset_steps``
    * - ``delay``
-     - BL at VDD and BLB at VDD − 50 mV for the first EN pulse, then the reverse for the second.
-       The bitlines change while EN is low. The delay is taken from EN at VDD/2 to the rising
-       output at VDD/2.
-     - ``delay_pos_ps``, ``delay_neg_ps``
+     - Two transients of two EN cycles each. The first starts with BL at VDD and BLB at
+       VDD − 50 mV, and the second with the reverse, and each turns the split over for its second
+       cycle. The bitlines change while EN is low. The delay is taken from EN at VDD/2 to the
+       rising output at VDD/2.
+     - ``delay_pos_ps`` and ``delay_neg_ps``, each printed after idle and back to back;
+       ``en_rise_ps``, ``en_fall_ps``
    * - ``energy``
      - EN at 100 MHz, with a split of 50 mV that changes sign in every cycle while EN is low. The
        charge drawn from VDD and from the supply of the EN inverters over eight whole cycles,
        after a first cycle that settles the latch, is multiplied by VDD and divided by eight.
      - ``energy_fj``
    * - ``balance``
-     - BLB at VDD − 25 mV and BL above it by a split, with mismatch off. The split is found by
-       bisection between −40 mV and +40 mV to 0.1 mV, with EN low for 5 ns of every cycle. Each
-       step runs two EN cycles, the first at the split of the step before, and sets the sources
-       with ``alter``. The figure is the split above which OUT goes high.
-     - ``balance_mv``
+     - BLB at VDD − 25 mV and BL above it by a split, with mismatch off. The trip point is bisected
+       between −40 mV and +40 mV to 0.1 mV for the read after idle and then for the back-to-back
+       read, as in ``offset``.
+     - ``balance_mv``, printed after idle and back to back
+
+A figure printed twice is judged by sign-off at both values, so each delay row and the
+``balance`` row hold the worse of the two reads. The offset rows take one figure a sample and hold
+the read after idle, which gave the larger sigma (see the results). The energy row is defined at
+100 MHz, which is back to back.
+
+.. list-table:: EN timing of the benches
+   :header-rows: 1
+
+   * - Bench
+     - First rising edge of the pulse
+     - EN high
+     - EN low between cycles
+     - Transients
+   * - ``offset``
+     - 0.1 ns
+     - 2.5 ns
+     - 5 ns
+     - 2.5 ns after idle, 10 ns back to back, read at the end
+   * - ``delay``
+     - 1 ns
+     - 5 ns
+     - 5 ns
+     - 16 ns, two of them
+   * - ``energy``
+     - 1 ns
+     - 5 ns
+     - 5 ns
+     - 91 ns
+   * - ``balance``
+     - 0.5 ns
+     - 2.5 ns
+     - 5 ns
+     - 2.9 ns after idle, 10.4 ns back to back, read at the end
+
+The edge of EN itself, between 10% and 90% of VDD, is printed by the delay bench at every corner.
 
 The ``balance`` figure shows a systematic offset, such as one from unequal loads on the latch
-nodes, which the sigma rows cannot see. The row ``balance`` of the project's own configuration holds it within ±6.6 mV, which is what the 36 mV of ``offset_3sigma`` leaves after three times the optimiser's sigma target of 9.8 mV. A
-trip point outside ±40 mV prints no figure, and the run fails. The kickback and pattern benches
-come with later parts of the project.
+nodes, which the sigma rows cannot see. The row ``balance`` of the project's own configuration
+holds it within ±6.6 mV, which is what the 36 mV of ``offset_3sigma`` leaves after three times the
+optimiser's sigma target of 9.8 mV. A trip point outside ±40 mV prints no figure, and the run
+fails. The kickback and pattern benches come with later parts of the project.
 
-The offset bench runs every transient with reltol = 3e-5 and steps of at most 100 ps. With the
-default reltol of 1e-3 the truncation error allowed on the latch nodes moved single trip points by
-up to 3.5 mV, and 20 ps steps at that reltol by up to 1.75 mV. With the chosen settings, 18 runs
-of the extracted netlist (four mismatch samples at five corners) gave 17 trip points equal to
-those of runs at 2 ps steps and a reltol of 1e-4 or 1e-5, and one 0.25 mV off. If the previous decision is remembered more strongly than one
-coarse step covers, the first fine step is already high, and the fine ramp starts again one
-coarse step lower. ``tests/test_offset.py`` holds that path on a behavioural stand-in with a known
-trip point and memory (``tests/cases/hysteretic_latch.spice``).
+Every decision of the offset and balance benches starts from the operating point, so none
+remembers another, and the trip point can be bisected. The offset bench runs every transient with
+reltol = 3e-5 and steps of at most 100 ps. With the default reltol of 1e-3 the truncation error
+allowed on the latch nodes moved single trip points by up to 3.5 mV, and 20 ps steps at that
+reltol by up to 1.75 mV. With the chosen settings, 18 runs of the extracted netlist (four mismatch
+samples at five corners) gave 17 trip points equal to those of runs at 2 ps steps and a reltol of
+1e-4 or 1e-5, and one 0.25 mV off. ``tests/test_offset.py`` and ``tests/test_balance.py`` hold
+the two states on a behavioural stand-in whose trip point falls after an EN cycle
+(``tests/cases/idle_memory_latch.spice``), and ``tests/test_offset.py`` holds the common source of
+the read after idle within 10 mV of its DC value as the deciding edge starts, with mismatch off.
 
 Corners
 -------
@@ -359,80 +409,89 @@ The energy row is held at the typical corners only, as the specification sets it
 Results
 -------
 
-The figures on the R and C netlist are from the sign-off run of ``.ci/run`` on commit d0f76e9 in a
-clean clone, on two cores, on the netlist of ``make pex``. The figures on the C netlist are from
-``signoff sim`` of the delay, energy and balance benches on a copy of ``signoff/sense_amp.toml``
-without ``parasitics`` and ``extracted``, which simulates Magic's C-only extraction, and the
-schematic figures from ``signoff sim signoff/sense_amp.toml delay energy --schematic``, both on the
-same commit. The limits are 400 ps for each delay, 250 fJ for the energy at the typical corners,
-and ±6.6 mV for the balance.
+The figures on the R and C netlist are from the sign-off run of ``.ci/run`` on commit a19c232 in a
+clean clone, on two cores, on the netlist of ``make pex``. The schematic figures are from
+``signoff sim signoff/sense_amp.toml delay --schematic`` and ``... balance --schematic`` on the
+same benches. The energy figures of the schematic and of the C netlist are from ``signoff sim`` of the
+energy bench on commit d0f76e9, the latter on a copy of ``signoff/sense_amp.toml`` without
+``parasitics`` and ``extracted``, which simulates Magic's C-only extraction of the same layout. The limits are 400 ps for each delay,
+250 fJ for the energy at the typical corners, and ±6.6 mV for the balance.
 
 .. list-table:: Delay (ps)
    :header-rows: 1
 
    * - Corner
-     - ``delay_pos`` schematic
-     - ``delay_pos`` C
-     - ``delay_pos`` R and C
-     - ``delay_neg`` schematic
-     - ``delay_neg`` C
-     - ``delay_neg`` R and C
+     - Schematic, after idle
+     - Schematic, back to back
+     - ``delay_pos`` R and C, after idle
+     - ``delay_pos`` R and C, back to back
+     - ``delay_neg`` R and C, after idle
+     - ``delay_neg`` R and C, back to back
    * - ``tt_1v62``
-     - 208
-     - 297
+     - 208.1
+     - 197.1
      - 332.6
-     - 197
-     - 280
+     - 309.2
+     - 334.4
      - 309.7
    * - ``tt_1v98``
-     - 138
-     - 199
+     - 138.2
+     - 133.2
      - 227.0
-     - 133
-     - 190
+     - 214.9
+     - 227.2
      - 214.5
    * - ``ss_1v62``
-     - 251
-     - 358
+     - 250.6
+     - 235.5
      - 396.3
-     - 236
-     - 331
+     - 361.8
+     - 398.7
      - 362.4
    * - ``ss_1v98``
-     - 161
-     - 232
+     - 160.7
+     - 154.3
      - 262.5
-     - 154
-     - 221
+     - 246.6
+     - 262.9
      - 246.3
    * - ``ff_1v62``
-     - 174
-     - 248
+     - 174.4
+     - 166.7
      - 280.3
-     - 167
-     - 236
+     - 264.1
+     - 281.7
      - 264.4
    * - ``ff_1v98``
-     - 121
-     - 172
+     - 120.6
+     - 116.9
      - 198.3
-     - 117
-     - 166
+     - 189.2
+     - 198.4
      - 188.7
 
-Both delay rows are met at every corner on the R and C netlist. The slowest figure is
-``delay_pos`` at ss_1v62, 396.3 ps, which is 3.7 ps (0.9%) under its row. Wire resistance adds
-38.5 ps there to the 357.8 ps of the C netlist, and the schematic gives 250.6 ps. No corner
+Both delay rows are met at every corner on the R and C netlist. The read after idle is the slower
+at every corner, by 4.8% to 10.0%, because the tail must first pull the common source and the
+input-pair drains down from their DC values. The slowest figure is ``delay_neg`` after idle at
+ss_1v62, 398.7 ps, which is 1.3 ps (0.3%) under its row, and ``delay_pos`` after idle reads
+396.3 ps there. The schematic, which is its own mirror image, gives the same delay for both signs
+in each read, so the 2.4 ps between the two signs at ss_1v62 comes from the wiring. The wiring
+adds 148.0 ps (59%) there to the schematic's 250.6 ps. No corner
 exceeds 400 ps, so the sizing is unchanged. The margin is small, so the cost of a mend was
 measured for the case that a later change needs one. A wider tail is the cheapest lever in energy
 for each picosecond, and it changes neither the box nor any other device.
+
+The EN edge that the driver gives, from 10% to 90% of VDD, takes 37.5 ps (ff_1v98) to 57.0 ps
+(ss_1v62) rising and 26.5 ps to 40.7 ps falling on the R and C netlist, and 45.6 ps and 32.8 ps
+at ss_1v62 on the schematic, as the delay bench prints them. Every bench has the same driver and
+load on EN, so every bench sees this edge.
 
 .. list-table:: Tail width against delay and energy on the R and C netlist
    :header-rows: 1
 
    * - Tail fingers × w (µm)
      - ``delay_pos`` at ss_1v62 (ps)
-     - ``delay_neg`` at ss_1v62 (ps)
+     - ``delay_neg`` back to back at ss_1v62 (ps)
      - ``energy`` at tt_1v98 (fJ)
    * - 2 × 1.0 (the hand sizing)
      - 396.3
@@ -470,7 +529,8 @@ for each picosecond, and it changes neither the box nor any other device.
 Each sizing of this table is a copy of ``designs/sense_amp.toml`` with the tail changed, drawn by
 the layout generator of commit 91290ab, which this change leaves as it was, and extracted by
 ``signoff extract`` with R and C. Its delay and
-energy benches were run through ``parma.sim`` with KLU and mismatch off. Every sizing keeps the
+energy benches, as they were on that commit, were run through ``parma.sim`` with KLU and mismatch
+off. The delay bench of that commit took ``delay_pos`` after idle and ``delay_neg`` back to back. Every sizing keeps the
 box of 6.39 µm by 19.04 µm, except the single 0.42 µm finger (6.39 µm by 18.58 µm). Two fingers of
 1.2 µm would buy 11.2 ps for 5.9 fJ.
 
@@ -481,50 +541,50 @@ box of 6.39 µm by 19.04 µm, except the single 0.42 µm finger (6.39 µm by 18.
      - ``energy`` schematic
      - ``energy`` C
      - ``energy`` R and C
-     - ``balance`` C
-     - ``balance`` R and C
+     - ``balance`` R and C, after idle
+     - ``balance`` R and C, back to back
    * - ``tt_1v62``
      - 146.4
      - 207.0
      - 206.8
-     - −1.6
-     - +1.1
+     - −0.51
+     - +1.05
    * - ``tt_1v98``
      - 241.2
      - 342.0
      - 342.6
-     - −1.3
-     - +1.2
+     - +0.20
+     - +1.21
    * - ``ss_1v62``
      - not held
      - not held
      - not held
-     - +0.6
-     - +2.4
+     - −0.59
+     - +2.38
    * - ``ss_1v98``
      - not held
      - not held
      - not held
-     - −1.3
-     - +1.6
+     - +0.12
+     - −0.35
    * - ``ff_1v62``
      - not held
      - not held
      - not held
-     - −1.3
-     - +0.5
+     - −0.43
+     - +0.51
    * - ``ff_1v98``
      - not held
      - not held
      - not held
-     - −1.5
-     - +0.9
+     - +0.66
+     - +1.21
 
 The energy at tt_1v98 is over its row, and wire resistance barely moves it. The cell is
 121.7 µm² against a row of 60 µm² (6.39 µm by 19.04 µm). Both stand on ``signoff/pending``. DRC
-in the kit's KLayout deck and in Magic, LVS and the extraction pass in the same run. Wire
-resistance moves the nominal trip point by +1.8 mV to +2.9 mV, which the ``balance`` row still
-holds. The wiring of ``qa`` and ``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the
+in the kit's KLayout deck and in Magic, LVS and the extraction pass in the same run. The nominal
+trip point lies within −0.59 mV to +0.66 mV after idle and −0.35 mV to +2.38 mV back to back,
+which the ``balance`` row holds, and the schematic's lies within ±0.12 mV in both reads. The wiring of ``qa`` and ``qb`` is 7.35 fF and 7.39 fF, with 2.90 fF between them, and the
 common source ``s`` carries 6.24 fF, the same in both netlists (``parma wiring`` on the netlist
 of ``make pex`` on commit d0f76e9 and on Magic's C netlist of the same layout, extracted on
 commit 91290ab).
@@ -598,73 +658,105 @@ figures of about 1 mV. A latch NMOS device weighs about twice an input device at
 The two latch NMOS weights differ by about 7 mV because BLB is held at VDD − 25 mV, so the common
 mode of BL moves with the sign of the trip-point shift. With no shift the trip point reads
 +0.01 mV on the schematic, −1.55 mV and −2.08 mV on the C netlist and −0.48 mV and +0.21 mV on the
-R and C netlist at tt_1v62 and tt_1v98, where the ``balance`` bench gave +1.1 mV and +1.2 mV in the
-sign-off run above. The bench runs at the default reltol of 1e-3 with two EN cycles a step, and
-the weights deck at 1e-7 with one transient a step, and the difference has not been split
-between the two.
+R and C netlist at tt_1v62 and tt_1v98. The ``balance`` bench of the sign-off run above gives
+−0.51 mV and +0.20 mV there for the read after idle and +1.05 mV and +1.21 mV back to back. The
+weights deck decides every split from the operating point, as the read after idle does, and the
+two agree within 0.03 mV although the bench runs at the default reltol of 1e-3 and the deck at
+1e-7.
 
 The offset rows were judged in the same sign-off run, with 40 mismatch samples (seeds 1 to 40)
-at each corner on the R and C netlist. The limit of both sigma rows is 12 mV, and the stretch row
-``offset_3sigma`` asks for the mean ± 3σ within ±36 mV.
+at each corner on the R and C netlist, each a read after idle. The limit of both sigma rows is
+12 mV, and the stretch row ``offset_3sigma`` asks for the mean ± 3σ within ±36 mV. The sigma of
+the back-to-back offsets that the same runs print is given beside it.
 
 .. list-table:: Offset over 40 samples
    :header-rows: 1
 
    * - Corner
      - Row
-     - σ (mV)
-     - Mean (mV)
-     - Mean ± 3σ (mV)
+     - σ after idle (mV)
+     - Mean after idle (mV)
+     - Mean ± 3σ after idle (mV)
+     - σ back to back (mV)
    * - ``tt_1v62``
      - ``offset_sigma``
-     - 13.35
-     - +3.02
-     - −37.0 to +43.1
+     - 14.84
+     - +3.12
+     - −41.4 to +47.6
+     - 13.17
    * - ``tt_1v98``
      - ``offset_sigma``
-     - 14.35
-     - +4.27
-     - −38.8 to +47.3
+     - 16.07
+     - +4.13
+     - −44.1 to +52.3
+     - 14.27
    * - ``ss_1v62``
      - ``offset_sigma_extremes``
-     - 13.64
-     - +0.96
-     - −40.0 to +41.9
+     - 14.26
+     - +2.95
+     - −39.8 to +45.7
+     - 13.14
    * - ``ss_1v98``
      - ``offset_sigma_extremes``
-     - 13.80
-     - +3.66
-     - −37.7 to +45.1
+     - 15.52
+     - +3.85
+     - −42.7 to +50.4
+     - 13.66
    * - ``ff_1v62``
      - ``offset_sigma_extremes``
+     - 15.34
+     - +3.32
+     - −42.7 to +49.3
      - 13.97
-     - +3.61
-     - −38.3 to +45.5
    * - ``ff_1v98``
      - ``offset_sigma_extremes``
+     - 16.45
+     - +4.35
+     - −45.0 to +53.7
      - 14.78
-     - +4.52
-     - −39.8 to +48.9
 
-Both sigma rows are missed at every corner and stand on ``signoff/pending``. ``make mc`` on
-commit d0f76e9 (``doc/montecarlo.rst``, with only documentation changed in the tree) gives
-13.18 mV at tt_1v62 and 14.16 mV at tt_1v98 from 500 samples on the R and C netlist, against
-13.20 mV and 14.16 mV on the C netlist (``make mc`` on commit be392e8), so wire resistance leaves
-the sigma as it was. It moves the mean from −0.08 mV and −0.34 mV to +0.81 mV (95% bounds −0.35
-to +1.97 mV) and +1.84 mV (+0.60 to +3.09 mV), in the direction of the ``balance`` figure. The
-hand sizing misses the row by about 10% to 18%.
+Both sigma rows are missed at every corner and stand on ``signoff/pending``. The back-to-back
+sigmas, 13.14 mV to 14.78 mV, are close to what the bench of commit d0f76e9 signed off (13.35 mV
+to 14.78 mV), whose decisions also followed an EN cycle. The read after idle adds 9% to 14% to
+the sigma, and the hand sizing misses the rows by 19% to 37%. ``make mc`` on commit 4a6185f
+(``doc/montecarlo.rst``) gives from 500 samples on the R and C netlist:
 
-An offset run costs more with R. In the sign-off run above, on two cores of a machine whose other
-cores ran other jobs, the 240 runs took 4.8 s on average from deck to log (0.12 s a step over
-40 steps on average), and 105 of them took over 5 s, at most 9.6 s at 57 steps. The same run on
-commit 5153be4, with the other cores idle, gave the same offsets at 4.8 s on average, with 95
-runs over 5 s and at most 8.1 s. The 1000 runs of ``make mc`` took 4.9 s of a core on average and at most 8.9 s. The plan
-allows 5 s a run, and its remedy, a fine step of up to 0.5 mV, is left to the rework of the
-offset bench for the read after idle, which changes the cost of every decision.
+.. list-table:: Offset of the two reads over 500 samples (mV)
+   :header-rows: 1
 
-The delay bench takes its first decision (``delay_pos``) after a precharge that has settled
-completely, as after an idle period, and its second after 5 ns of precharge. The first is the
-slower of the two in the schematic as well, so the difference is one of history, not of sign.
+   * - Corner
+     - σ after idle (95% bounds)
+     - σ back to back
+     - Ratio of σ
+     - Slope
+     - Mean after idle
+     - Mean back to back
+   * - ``tt_1v62``
+     - 14.70 (13.84 to 15.67)
+     - 13.19
+     - 1.114
+     - 1.111
+     - +0.63
+     - +1.47
+   * - ``tt_1v98``
+     - 15.93 (15.00 to 16.99)
+     - 14.19
+     - 1.123
+     - 1.121
+     - +1.40
+     - +1.97
+
+The slope is that of the offset after idle against the back-to-back offset of the same sample.
+The bench of commit d0f76e9 gave 13.18 mV and 14.16 mV in ``make mc`` on that commit, within
+0.03 mV of the back-to-back figures above, although the first of its two EN cycles ran at the
+split of the step before. The split of the preceding read therefore does not matter, and the
+state of the common source and the input-pair drains does. As the deciding clock edge starts,
+the common source sits 0.07 mV to 0.10 mV from its operating point in the read after idle and
+264 mV to 297 mV below it back to back, over the 240 runs of the sign-off run above.
+
+An offset run takes 26 decisions, 13 for each read. In the sign-off run above the 240 runs took
+2.38 s on average from deck to log and at most 4.72 s, and in ``make mc`` 2.46 s of a core on
+average and at most 3.97 s. The plan allows 5 s a run, so the resolution stays at 0.16 mV.
 
 Cost of sign-off
 ----------------
@@ -673,7 +765,7 @@ Cost of sign-off
 StrongArm latch, the kickback and pattern benches and every fault to what runs today. The budget is
 counted in ngspice runs, because sign-off starts one for each corner and each mismatch sample,
 every run uses one thread, and the runs share the two cores. The clean-clone run of ``.ci/run`` on
-commit d0f76e9, pinned to two cores, took these times:
+commit a19c232, pinned to two cores, took these times:
 
 .. list-table::
    :header-rows: 1
@@ -683,22 +775,23 @@ commit d0f76e9, pinned to two cores, took these times:
    * - install of the Python packages
      - 28
    * - unit tests
-     - 94
+     - 91
    * - netlists, layout and ``make pex``
-     - 2
+     - 3
    * - equation study
-     - 114
+     - 98
    * - sign-off: DRC, LVS and extraction
      - 6
    * - sign-off: the specification (240 offset runs, 6 delay, 2 energy, 6 balance)
-     - 610
+     - 336
    * - sign-off: the faults ``outputs_shorted``, ``guard_ring_removed`` and ``tail_minimum``
-     - 18
+     - 31
    * - in all
-     - 866
+     - 588
 
 The table below builds the release from the cost of one run of each kind. The offset, delay,
-energy and balance runs cost what they cost in that sign-off run. The pattern bench is not
+energy and balance runs cost what they took from deck to log in that sign-off run, with two runs
+sharing the two cores: 2.4 s, 5.1 s, 7.9 s and 5.7 s on average. The pattern bench is not
 written yet, so its cost is that of ``tests/cases/pattern_standin.sp``, sixteen amplifiers
 deciding sixteen times at 100 MHz with their EN driver and loads, which ``parma time`` ran in
 30 s to 33 s of a core on the netlist of ``make pex`` (tt_1v98, pinned to one core, against 60 s
@@ -721,24 +814,24 @@ bench, two 16-row columns with one amplifier, to cost twice a balance run.
      - 4.1 (twice today's)
    * - equation study, both topologies
      - 2 × 24 points
-     - 7.6
-     - 3.8
+     - 6.5
+     - 3.3
    * - DRC, LVS and extraction, both cells
      - 
      - 0.2
      - 0.2
    * - offset rows, both cells
-     - 480 at 4.8 s
-     - 38.4
+     - 480 at 2.4 s
      - 19.2
+     - 9.6
    * - delay, energy and balance, both cells
-     - 12 at 2.0 s, 4 at 4.8 s, 12 at 4.3 s
-     - 1.6
-     - 0.8
+     - 12 at 5.1 s, 4 at 7.9 s, 12 at 5.7 s
+     - 2.7
+     - 1.3
    * - kickback, both cells
-     - 12 at 8.6 s
-     - 1.7
-     - 0.9
+     - 12 at 11.4 s
+     - 2.3
+     - 1.1
    * - pattern, both cells
      - 12 at 66 s
      - 13.2
@@ -746,14 +839,14 @@ bench, two 16-row columns with one amplifier, to cost twice a balance run.
    * - faults, both cells, one run at a time: the quarter-width fault (80 offset runs each),
        ``tail_minimum`` (6 delay runs and a rebuild each), the equation study of the beta swap,
        ``outputs_shorted``, ``guard_ring_removed`` and the picker test
-     - 2 × (80 at 4.8 s, 6 at 2.0 s, 24 study points at 9.5 s, 30 s of LVS, ring check and
+     - 2 × (80 at 2.4 s, 6 at 5.1 s, 24 study points at 9.5 s, 30 s of LVS, ring check and
        test)
-     - 21.8
-     - 21.8
+     - 16.0
+     - 16.0
    * - in all
      - 
      - 
-     - 57.4
+     - 42.2
 
 The faults are counted at one core, because sign-off starts the nested run of each fault with one
 job (``-j 1``).
@@ -762,9 +855,8 @@ costs only its own runs there. Run alone (``signoff run --only faults``), the sa
 runs the whole specification on a clean copy at one job, and took 1375 s on the working tree
 before commit d0f76e9, with the configuration of that commit.
 
-The release closes at about 57 minutes only with the pattern bench run as the offset bench runs,
-with a tolerance of 3e-5 and steps of at most 100 ps. With the 5 ps steps of the delay bench the
-stand-in took 335 s with KLU (687 s without), and the pattern would need 67 core minutes alone.
-The offset rows are the largest stage, so the coarser fine step that the plan allows (0.5 mV) is
-the first saving when a stage outgrows its line. Every CI run prints its stage times, which this
-table is checked against.
+The release closes at about 42 minutes with the pattern bench run as the offset bench runs, with a
+tolerance of 3e-5 and steps of at most 100 ps. With the 5 ps steps of the delay bench the stand-in
+took 335 s with KLU (687 s without), and the pattern would need 67 core minutes alone. The faults
+are now the largest stage, and the equation study of the beta swap takes nearly half of it. Every CI run
+prints its stage times, which this table is checked against.
