@@ -276,9 +276,10 @@ on the rising edge. The inverters are driven by a pulse with 50 ps edges. This d
 the timing chain of the 8x8 array gives the edge that the amplifier sees.
 
 The common source and the drains of the input pair are never precharged. At rest, with EN low,
-they charge through the input and latch NMOS devices to their DC values (about 1.5 V at
-tt_1v98). A decision pulls them down, and 5 ns of EN low leaves them about 0.25 V to 0.28 V
-lower, so a read that follows another finds a different circuit from a read after an idle period.
+they charge through the input and latch NMOS devices to their DC values. A decision pulls them
+down, and after 5 ns of EN low they are still 264 mV to 297 mV under those values in the sign-off
+run of the results below, so a read that follows another finds a different circuit from a read
+after an idle period.
 Every bench that decides at a split runs both reads and prints a figure for each.
 
 .. list-table::
@@ -412,7 +413,7 @@ Results
 The figures on the R and C netlist are from the sign-off run of ``.ci/run`` on commit a19c232 in a
 clean clone, on two cores, on the netlist of ``make pex``. The schematic figures are from
 ``signoff sim signoff/sense_amp.toml delay --schematic`` and ``... balance --schematic`` on the
-same benches. The energy figures of the schematic and of the C netlist are from ``signoff sim`` of the
+same commit. The energy figures of the schematic and of the C netlist are from ``signoff sim`` of the
 energy bench on commit d0f76e9, the latter on a copy of ``signoff/sense_amp.toml`` without
 ``parasitics`` and ``extracted``, which simulates Magic's C-only extraction of the same layout. The limits are 400 ps for each delay,
 250 fJ for the energy at the typical corners, and ±6.6 mV for the balance.

@@ -405,8 +405,10 @@ def render_doc(result, provenance_text, plot_name):
         offset_rows.append([corner.corner, f"{offset.count}", _mv(offset.mean), _range(offset.mean_bounds),
                             _mv(offset.sigma, False), _range(offset.sigma_bounds, False),
                             _range(offset.three_sigma), _range((offset.least, offset.greatest))])
+        # the slope refuses back-to-back offsets without spread, whose sigma would divide by zero
+        slope = corner.slope
         state_rows.append([corner.corner, _mv(offset.sigma, False), _mv(b2b.sigma, False),
-                           f"{offset.sigma / b2b.sigma:.3f}", f"{corner.slope:.3f}", _mv(offset.mean), _mv(b2b.mean)])
+                           f"{offset.sigma / b2b.sigma:.3f}", f"{slope:.3f}", _mv(offset.mean), _mv(b2b.mean)])
         limit_rows.append([corner.corner, _row_name(limits.sigma_row, limits.sigma_stretch),
                            f"σ at most {limits.sigma_max:g}", f"upper bound of σ {_mv(offset.sigma_bounds[1], False)}",
                            "yes" if sigma_holds else "no"])

@@ -214,6 +214,14 @@ def test_slope_without_spread_refused():
         corner_of([(1.0, 0.5), (2.0, 0.5)]).slope
 
 
+def test_page_without_back_to_back_spread_refused():
+    corner = corner_of([(1.0, 0.5), (2.0, 0.5)])
+    result = montecarlo.MonteCarlo((corner,), CELL, "0123456789ab", 2, 1001, LIMITS, Path("runs"),
+                                   montecarlo.BENCH, "ba9876543210")
+    with pytest.raises(MonteCarloError, match="all equal, so they have no slope"):
+        montecarlo.render_doc(result, "a test", "plot.png")
+
+
 # outputs
 
 def made_up_result(tmp_path):

@@ -36,6 +36,34 @@ def test_ngspice_error(tmp_path):
         run_case("sim_error.sp", tmp_path)
 
 
+# a bench names its includes from the project's root, as signoff reads them
+INCLUDED = """* include test
+.include $ROOT/benches/fixture.sp
+Vclk clk 0 0
+Rout out 0 1meg
+Routb outb 0 1meg
+.control
+op
+let en_mv = v(en) * 1e3
+print en_mv
+.endc
+"""
+
+
+@pytest.mark.ngspice
+def test_include_from_the_root(tmp_path):
+    # clk low, so the two inverters of the fixture hold EN low
+    result = sim.run(INCLUDED, "", "tt_1v80", ("en_mv",), name="included", folder=tmp_path)
+    assert abs(result["en_mv"]) < 1
+
+
+@pytest.mark.ngspice
+def test_missing_include_fails(tmp_path):
+    bench = INCLUDED.replace("benches/fixture.sp", "benches/no_such_fixture.sp")
+    with pytest.raises(SimError, match="ngspice error"):
+        sim.run(bench, "", "tt_1v80", ("en_mv",), name="included", folder=tmp_path)
+
+
 def test_unknown_process(tmp_path):
     bench = (CASES / "sim_inverter.sp").read_text()
     with pytest.raises(SimError, match="unknown process 'nokit'"):
