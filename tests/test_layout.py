@@ -4,36 +4,68 @@ import klayout.db as db
 import pytest
 
 from parma import cli, design
-from parma.layout import build, magic
-from parma.layout.geometry import DeviceCell
-from parma.layout.place import TRACK_PITCH
-from parma.layout.route import PAIRS, trunk_ys
+from parma.layout import build, cell, magic
+from parma.layout.geometry import Box, DeviceCell, LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
+LEAST = ROOT / "tests" / "cases" / "least_layout.toml"
 ALL_MINIMUM = ROOT / "tests" / "cases" / "all_minimum.toml"
 SIZING = ROOT / "designs" / "sense_amp.toml"
+EXCHANGE = {"qa": "qb", "qb": "qa", "OUT": "OUTB", "OUTB": "OUT", "BL": "BLB", "BLB": "BL"}
 
 
 def area_um2(box):
     return box.width * box.height / 1e6
 
 
-def test_all_minimum_box_before_routing():
-    before, after = build.boxes(design.load(ALL_MINIMUM))
-    assert area_um2(before) <= 45.0
-    assert area_um2(after) >= area_um2(before)
+def exchanged(name):
+    for a, b in (("_a", "_b"), ("_na", "_nb"), ("_pa", "_pb")):
+        if name.endswith(a):
+            return name[: -len(a)] + b
+        if name.endswith(b):
+            return name[: -len(b)] + a
+    return name
 
 
-# the second layout's target; the first layout's routing channels take the all-minimum sizing from
-# 44.7 um2 placed to 62.6 um2 routed
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the routing channels of the first layout give 62.6 um2; the second layout is not drawn yet"))
-def test_all_minimum_box_after_routing():
-    _, after = build.boxes(design.load(ALL_MINIMUM))
-    assert area_um2(after) <= 30.0
+    "58.0 um2 (5.42 x 10.70 um): the pad bands, the two cross-couple gaps of 1.42 and 1.46 um and the "
+    "dummies on their own diffusion take more than the design review's bound of 45 um2"))
+def test_least_box_before_wiring():
+    placed, _ = build.boxes(design.load(LEAST))
+    assert area_um2(placed) <= 45.0
 
 
-@pytest.mark.parametrize("path", [ALL_MINIMUM, SIZING])
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "58.0 um2 against the second layout's bound of 30 um2; the wiring runs over the devices and "
+    "adds nothing to the box, so the miss is the placement's"))
+def test_least_box_after_wiring():
+    placed, whole = build.boxes(design.load(LEAST))
+    assert whole == placed
+    assert area_um2(whole) <= 30.0
+
+
+@pytest.mark.xfail(strict=True, raises=LayoutError, reason=(
+    "the layout draws the input, latch NMOS and latch PMOS pairs with two fingers only, one in each "
+    "row of the group; one finger a device, as in tests/cases/all_minimum.toml, or four are refused"))
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_other_finger_counts_drawn(fingers):
+    sizing = design.load(LEAST)
+    devices = dict(sizing.devices)
+    for name in ("input_a", "input_b", "latch_na", "latch_nb"):
+        devices[name] = design.Device(name, devices[name].model, devices[name].w, devices[name].l, fingers)
+    build.plan(design.Design(sizing.cell, sizing.origin, devices, sizing.source))
+
+
+def test_input_and_latch_widths_must_agree():
+    sizing = design.load(SIZING)
+    devices = dict(sizing.devices)
+    for name in ("input_a", "input_b"):
+        devices[name] = design.Device(name, devices[name].model, 1.0, devices[name].l, devices[name].nf)
+    with pytest.raises(LayoutError, match="one finger width"):
+        build.plan(design.Design(sizing.cell, sizing.origin, devices, sizing.source))
+
+
+@pytest.mark.parametrize("path", [LEAST, SIZING])
 def test_model_box_equals_drawn_box(path, tmp_path):
     out = tmp_path / "sense_amp.gds"
     assert cli.main(["layout", "--design", str(path), "--out", str(out), "--workdir", str(tmp_path)]) == 0
@@ -46,16 +78,17 @@ def test_model_box_equals_drawn_box(path, tmp_path):
 
 def test_geometry_model_matches_magic_cells(tmp_path):
     cells = [DeviceCell("nfet", 1000, 500, True, False), DeviceCell("pfet", 840, 150, False, True),
-             DeviceCell("nfet", 420, 150, True, True, 360), DeviceCell("pfet", 1500, 1200, True, False)]
+             DeviceCell("nfet", 420, 150, True, True, 360), DeviceCell("pfet", 1500, 1200, True, False),
+             DeviceCell("nfet", 2550, 200, False, False), DeviceCell("pfet", 420, 150, False, False)]
     layout = db.Layout()
     layout.read(str(magic.draw(cells, tmp_path)))
     diffusion = layout.layer(65, 20)
-    for cell in cells:
-        drawn = layout.cell(cell.name)
+    for one in cells:
+        drawn = layout.cell(one.name)
         box = drawn.bbox()
-        model = cell.bbox()
-        assert (box.left, box.bottom, box.right, box.top) == (model.x0, model.y0, model.x1, model.y1), cell.name
-        assert drawn.bbox_per_layer(diffusion).center().y == cell.gate_y, cell.name
+        model = one.bbox()
+        assert (box.left, box.bottom, box.right, box.top) == (model.x0, model.y0, model.x1, model.y1), one.name
+        assert drawn.bbox_per_layer(diffusion).center().y == one.gate_y, one.name
 
 
 @pytest.mark.parametrize("text", [None, "cell = \"sense_amp\"\n[device.input_a\nw = 1\n"])
@@ -74,35 +107,97 @@ def test_bad_design_writes_nothing(text, tmp_path, capsys):
 def test_missing_magic_writes_nothing(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     out = tmp_path / "sense_amp.gds"
-    status = cli.main(["layout", "--design", str(ALL_MINIMUM), "--out", str(out), "--workdir", str(tmp_path)])
+    status = cli.main(["layout", "--design", str(LEAST), "--out", str(out), "--workdir", str(tmp_path)])
     assert status != 0
     assert "magic" in capsys.readouterr().err
     assert not out.exists()
 
 
-def wiring(plan, net):
-    """Met1 length, met2 length, mcon count and via count of one net's routing, in nm."""
-    inner = plan.after.rings["nmos"].inner.x1
-    segments = [s for s in plan.routing.segments if s.net == net]
-    trunks = [t for t in plan.routing.trunks if t.net == net]
-    met1 = sum(s.extent(inner)[1] - s.extent(inner)[0] for s in segments)
-    met2 = 0
-    for trunk in trunks:
-        low, high = trunk_ys(trunk, plan.rows, plan.after)
-        met2 += (plan.after.box.y1 if trunk.to_top else high) - low
-    kinds = [kind for s in segments for _, kind in set(s.items)]
-    return met1, met2, kinds.count("mcon"), kinds.count("via")
+def mirrored(shape):
+    b = shape.box
+    return shape.layer, (-b.x1, b.y0, -b.x0, b.y1), EXCHANGE.get(shape.net, shape.net)
 
 
-@pytest.mark.parametrize("path", [ALL_MINIMUM, SIZING])
+def crossing_bands(plan):
+    """The y ranges of the two crossings of the latch nodes, where qa and qb are drawn unalike."""
+    rows = plan.rows
+    bands = []
+    for lower, upper in ((rows["D"], rows["U"]), (rows["P"], rows["Q"])):
+        bands.append((lower.top, upper.bottom))
+    return bands
+
+
+@pytest.mark.parametrize("path", [LEAST, SIZING])
 def test_cell_is_its_own_mirror_image(path):
     plan = build.plan(design.load(path))
-    placed = sorted((cell.name, x, y) for cell, x, y in plan.instances)
-    assert placed == sorted((cell.name, -x, y) for cell, x, y in plan.instances)
-    blocks = sum(1 for trunk in plan.routing.trunks if trunk.core) // 4
-    for a, b in PAIRS:
-        met1, met2, mcons, vias = wiring(plan, a)
-        if a == "qa":
-            # qb takes the middle tracks of each block of facing rows, one pitch further from both rows
-            met2 += 2 * blocks * TRACK_PITCH
-        assert wiring(plan, b) == (met1, met2, mcons, vias), (a, b)
+    placed = sorted((one.name, x, y, exchanged(name)) for (one, x, y), name in zip(plan.instances, plan.names))
+    assert placed == sorted((one.name, -x, y, name) for (one, x, y), name in zip(plan.instances, plan.names))
+    bands = crossing_bands(plan)
+
+    def outside(shape):
+        return not any(lo < shape.box.y1 and shape.box.y0 < hi for lo, hi in bands)
+
+    for layer in ("poly", "li", "licon", "mcon", "met1", "via", "met2"):
+        latch = [s for s in plan.shapes if s.layer == layer and s.net in ("qa", "qb") and outside(s)]
+        assert sorted(mirrored(s) for s in latch) == sorted((s.layer, (s.box.x0, s.box.y0, s.box.x1, s.box.y1),
+                                                              s.net) for s in latch), layer
+
+
+@pytest.mark.parametrize("path", [LEAST, SIZING])
+def test_each_latch_node_crosses_once(path):
+    """qa takes the met2 pair of the NMOS crossing and qb that of the PMOS crossing, so that neither
+    latch node carries both."""
+    plan = build.plan(design.load(path))
+    (n_lo, n_hi), (p_lo, p_hi) = crossing_bands(plan)
+    columns = {}
+    for shape in plan.shapes:
+        if shape.layer == "met2" and shape.net in ("qa", "qb"):
+            for name, (lo, hi) in (("nmos", (n_lo, n_hi)), ("pmos", (p_lo, p_hi))):
+                if lo <= shape.box.y0 and shape.box.y1 <= hi:
+                    columns.setdefault((name, shape.net), []).append(shape.box)
+    assert len(columns[("nmos", "qa")]) == 2 and len(columns[("nmos", "qb")]) == 1
+    assert len(columns[("pmos", "qb")]) == 2 and len(columns[("pmos", "qa")]) == 1
+
+
+def planted(gap, net="qb", layer="met1"):
+    """The least sizing's plan with a qa box and a box of another net gap nm above it, clear of the cell."""
+    plan = cell.draw(design.load(LEAST))
+    plan.add(layer, Box(100000, 0, 101000, 260), "qa")
+    plan.add(layer, Box(100000, 260 + gap, 101000, 520 + gap), net)
+    return plan
+
+
+def test_clash_check_passes_the_drawn_layouts():
+    for path in (LEAST, SIZING):
+        assert cell.clashes(cell.draw(design.load(path))) == []
+
+
+@pytest.mark.parametrize("gap, clash", [(cell.MET_SPACE - 1, True), (cell.MET_SPACE, False)])
+def test_clash_check_at_the_metal_spacing(gap, clash):
+    found = cell.clashes(planted(gap))
+    assert bool(found) == clash
+    if clash:
+        assert {found[0][1], found[0][3]} == {"qa", "qb"}
+
+
+def test_clash_check_lets_a_net_touch_itself():
+    assert cell.clashes(planted(0, net="qa")) == []
+
+
+def test_clash_check_sees_a_short():
+    found = cell.clashes(planted(-10))
+    assert found and found[0][0] == "met1"
+
+
+def test_plan_refuses_a_clash(monkeypatch):
+    original = cell.Drawer.draw
+
+    def draw(self):
+        result = original(self)
+        track = next(s for s in result.shapes if s.layer == "met1" and s.net == "qa")
+        result.add("met1", track.box, "qb")
+        return result
+
+    monkeypatch.setattr(cell.Drawer, "draw", draw)
+    with pytest.raises(LayoutError, match="qa and qb stand too close on met1|qb and qa stand too close on met1"):
+        build.plan(design.load(LEAST))

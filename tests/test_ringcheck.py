@@ -45,7 +45,7 @@ def redraw(layout, top, layer, region):
 
 
 def vss_pin(layout, top):
-    """The met1 pin box of the VSS ring, which covers its top side."""
+    """The met1 pin box of the VSS ring, which covers its bottom side."""
     label = next(text for text in db.Texts(top.shapes(layout.layer(*LABEL))).each() if text.string == "VSS")
     pins = db.Region(top.shapes(layout.layer(*PIN)))
     return next(box.bbox() for box in pins.each() if box.bbox().contains(label.bbox().center()))
@@ -87,10 +87,11 @@ def test_device_outside_ring(gds, tmp_path, capsys):
 
 def test_ring_touching_device(gds, tmp_path, capsys):
     def extend(layout, top):
-        instance = next(i for i in top.each_inst() if i.property(1) == "input_a" and i.trans.disp.y > 15000)
+        # the finger of the lower row, whose input gate faces the bottom side of the ring
+        instance = min((i for i in top.each_inst() if i.property(1) == "input_a"), key=lambda i: i.trans.disp.y)
         diffusion = instance.cell.bbox_per_layer(layout.layer(*DIFF)).transformed(instance.trans)
         x = diffusion.center().x
-        spur = db.Box(x - 85, diffusion.top, x + 85, vss_pin(layout, top).bottom)
+        spur = db.Box(x - 85, vss_pin(layout, top).top, x + 85, diffusion.bottom)
         top.shapes(layout.layer(*RING["li1"])).insert(spur)
 
     status, lines, _ = check(capsys, edited(gds, tmp_path, extend))
