@@ -121,9 +121,10 @@ def _time(args):
 def _pex(args):
     from parma import pex
     supplies = [name.strip() for name in args.supplies.split(",") if name.strip()]
-    summary = pex.write(args.netlist, args.out, supplies)
+    summary, shorted = pex.write(args.netlist, args.out, supplies)
     for line in summary.lines():
         print(line)
+    print(f"resistors under {pex.SHORTED_OHMS:g} ohm shorted: {shorted}")
     print(f"wrote {args.out}")
 
 
