@@ -691,7 +691,7 @@ class Drawer:
         """Each signal pin on a via of its met2 column, so that the port is a node of its net's
         resistor network. A label away from the vias left a resistor of 0.2 to 0.6 ohm between the
         port and its net in Magic's R and C netlist, which slowed ngspice about 40 times at the
-        benches' tolerance; parma pex now shorts every resistor under 1 ohm as well."""
+        benches' tolerance; parma pex now shorts every resistor under 10 ohm as well."""
         rows, y = self.rows, self.y
         for net, x, at in (("EN", -EN_X, y["y_r"]), ("OUT", -OUT_X, rows["R"].y), ("OUTB", OUT_X, rows["R"].y),
                            ("BL", -BL_X, y["y_line"]), ("BLB", BL_X, y["y_top"])):
