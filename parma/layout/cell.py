@@ -478,6 +478,19 @@ class Drawer:
         self.track(y_hi, [(0, "via"), (c, "mcon")], b)
         return y_lo, y_mid, y_hi
 
+    def group(self, lower, upper, gap, e, ends, ring):
+        """A matched group: its cross-couple, its crossing, the main columns' stubs to the ends of
+        one of its rows, and its dummies."""
+        for side in (-1, 1):
+            self.cross_couple(lower, upper, gap, side)
+        tracks = self.crossing(lower, upper, gap, e)
+        unit = ends.strips[1]
+        last = len(unit.sd) - 1
+        self.track(ends.y, [(unit.sd_x(0), "mcon"), (-E, "via")], unit.sd[0])
+        self.track(ends.y, [(unit.sd_x(last), "mcon"), (E, "via")], unit.sd[last])
+        self.dummies(lower, upper, ring)
+        return tracks
+
     def dummies(self, lower, upper, ring):
         inner = self.cell.rings[ring].inner
         middle = (lower.top + upper.bottom) // 2 // 5 * 5
@@ -529,15 +542,8 @@ class Drawer:
         D, U, T, P, Q, R = (rows[k] for k in "DUTPQR")
         self.devices()
 
-        # the NMOS group
-        for side in (-1, 1):
-            self.cross_couple(D, U, self.n_gap, side)
-        n_lo, n_mid, n_hi = self.crossing(D, U, self.n_gap, E)
-        # the main columns start at the ends of row U
-        self.track(U.y, [(U.strips[1].sd_x(0), "mcon"), (-E, "via")], "qa")
-        self.track(U.y, [(U.strips[1].sd_x(4), "mcon"), (E, "via")], "qb")
-        self.dummies(D, U, "nmos")
-        # s: the two rows' middle contacts on li1 across the gap, and a met2 column up to the tail
+        # the NMOS group; the main columns start at the ends of row U
+        n_lo, n_mid, n_hi = self.group(D, U, self.n_gap, E, U, "nmos")
         # s: the two rows' middle contacts joined on li1 by two branches at +-S_BRANCH, so that the
         # crossing's centre column stands over bare field and each latch node's tracks cross s alike
         low, high = D.top + 20 + LI_SPACE + CONTACT // 2, U.bottom - 20 - LI_SPACE - CONTACT // 2
@@ -586,14 +592,8 @@ class Drawer:
             self.track(T.y, [(x, "mcon") for x in xs] + [(sign * OUT_X, "via")], out)
         self.y.update(y_t=y_t)
 
-        # the PMOS group
-        for side in (-1, 1):
-            self.cross_couple(P, Q, self.p_gap, side)
-        p_lo, p_mid, p_hi = self.crossing(P, Q, self.p_gap, P_TWIST)
-        # both main columns take the ends of row P
-        self.track(P.y, [(P.strips[1].sd_x(0), "mcon"), (-E, "via")], "qa")
-        self.track(P.y, [(P.strips[1].sd_x(2), "mcon"), (E, "via")], "qb")
-        self.dummies(P, Q, "pmos")
+        # the PMOS group; the main columns end at the ends of row P
+        p_lo, p_mid, p_hi = self.group(P, Q, self.p_gap, P_TWIST, P, "pmos")
         p_inner = rings["pmos"].inner
         unit_q = Q.strips[1]
         self.li_line(unit_q.sd_x(1), Q.top, unit_q.sd_x(1), p_inner.y1 + RING_WIDTH // 2, "VDD")
