@@ -110,13 +110,17 @@ part and the test that it must bring.
        routing and a realistic input pair about 79 µm², against a 60 µm² row.
      - high
      - Each pair shares its diffusion, with dummies at the ends, and each input finger is stacked
-       in series with its latch NMOS finger on the same diffusion (one row per finger, as in S2).
-       ``parma area`` gives 44.7 µm² before routing and 62.6 µm² after routing for the all-minimum
-       sizing, and 107.5 µm² and 121.7 µm² for the hand sizing, so the routing channels alone
-       take the all-minimum cell over the row.
-     - ``tests/test_layout.py``: the placer's box for the all-minimum sizing is at most 45 µm²
-       before routing, and the box computed without drawing equals the drawn box. The area row is
-       judged on every sign-off run and is pending. The bound of about 50 µm² for a sizing
+       in series with its latch NMOS finger on the same diffusion. The second layout, now drawn,
+       draws each matched group as two rows (L1) and runs its wiring over the devices, so the
+       wiring adds nothing to the box. ``parma area`` on commit 2f25de4 gives 57.97 µm²
+       (5.42 µm by 10.70 µm) for ``tests/cases/least_layout.toml``, every device at 0.42/0.15 µm
+       with two fingers for each of the six matched devices, and 96.07 µm² (5.72 µm by 16.80 µm)
+       for the hand sizing. The first layout, with its routing channels, took 62.6 µm² and
+       121.7 µm².
+     - ``tests/test_layout.py`` holds the box computed without drawing to the drawn box for both
+       sizings. Its bounds for the least sizing, 45 µm² before wiring and 30 µm² with it, are
+       strict expected failures and a listed miss (``parma:miss:all_minimum_area``). The area row
+       is judged on every sign-off run and is pending. The bound of about 50 µm² for a sizing
        confirmed in 500 samples comes with the optimiser.
    * - R9
      - Sign-off starts one ngspice process for each corner and sample. With a continuous offset ramp
@@ -161,16 +165,19 @@ part and the test that it must bring.
      - high
      - Held. The first layout, with strips broken at the centre and partner nets routed to equal
        length, printed a nominal trip point of +5.7 to +13.1 mV after extraction, because the
-       latch moves about 70 mV for each fF of imbalance between its outputs at 1.62 V. The
-       layout is now mirror-symmetric with A and B exchanged: one row per finger, rows broken
-       between qa and qb, a common-centroid quad for two fingers, and every partner net routed as
-       the mirror image of the other. The same bench then printed +0.04 to +1.29 mV.
+       latch moves about 70 mV for each fF of imbalance between its outputs at 1.62 V. Redrawn
+       mirror-symmetric with A and B exchanged (one row per finger, rows broken between qa and qb,
+       a common-centroid quad for two fingers), it printed +0.04 to +1.29 mV. The second layout,
+       now drawn, keeps the mirror symmetry with each matched group as two rows (L1). The sign-off
+       run of ``make signoff`` on commit 2f25de4 prints +1.37 to +1.52 mV after idle and −1.99 to
+       −0.20 mV back to back.
      - The ``balance`` bench measures the trip point with mismatch off at every corner on the
        extracted netlist, and the row ``balance`` of ``signoff/sense_amp.toml`` holds it within
        ±6.6 mV. ``tests/test_balance.py`` checks that a 10 mV shift on one input gate moves that
-       trip point by 10 mV, and ``tests/test_layout.py`` that every device has its mirror partner
-       and partner nets have equal wiring. The optimiser, when it comes, will hold
-       ``offset_3sigma`` as a binding constraint.
+       trip point by 10 mV, and the mirror test of ``tests/test_layout.py`` holds every instance's
+       mirror partner and the mirror image of every ``qa`` and ``qb`` shape outside the two
+       cross-couple gaps. The optimiser, when it comes, will hold ``offset_3sigma`` as a binding
+       constraint.
    * - S3
      - A pattern schedule that never reads a row again after both ports have read it together would
        pass even if a same-row read destroyed the stored bit.
@@ -194,13 +201,17 @@ part and the test that it must bring.
        Side A takes both end regions and both end dummies, about 1 fF more on one latch node
        against an 8% load step of about 0.8 fF.
      - high
-     - Each matched group of the second layout is two rows of continuous diffusion, the lower the
-       A and B exchange of the upper, with each latch NMOS finger stacked on its input finger, so
-       that the stacked fingers share one width. The first layout, which is still the one drawn,
-       gives every finger its own row broken between qa and qb.
-     - The ``balance`` row at every corner on the extracted netlist, and the mirror test of
-       ``tests/test_layout.py``, which holds every instance's mirror partner and equal wiring on
-       partner nets. Both hold the first layout now, and must hold the second when it replaces it.
+     - Each matched group of the second layout, now drawn, is two rows of continuous diffusion,
+       the lower the A and B exchange of the upper, with each latch NMOS finger stacked on its
+       input finger, so that the stacked fingers share one width.
+     - The ``balance`` row at every corner on the extracted netlist. The sign-off run of
+       ``make signoff`` on commit 2f25de4 gives +1.37 to +1.52 mV after idle and −1.99 to
+       −0.20 mV back to back, within the row's ±6.6 mV. The layout's aim of ±1.6 mV is met after
+       idle and missed back to back at ss_1v62 only (−1.99 mV). The mirror test of
+       ``tests/test_layout.py`` holds every instance's mirror partner with A and B exchanged and
+       the mirror image of every ``qa`` and ``qb`` shape outside the two cross-couple gaps.
+       ``tests/test_layout.py::test_each_latch_node_crosses_once`` holds that ``qa`` takes the
+       met2 pair of the NMOS crossing and ``qb`` that of the PMOS crossing.
    * - L2
      - The hand sizing takes 241 fJ on the schematic at tt_1v98, so the 9 fJ left under the
        250 fJ row is 2.3 fF switched at 1.98 V. The 3 fF allowed on one latch node costs 11.8 fJ
@@ -210,11 +221,14 @@ part and the test that it must bring.
        +25 fJ) and the delay rise (at most +20%). The layout is held to its least wiring, stage 1
        of the optimiser adds the measured wiring energy to its prediction, and energy is named as
        the row most likely to stay unmet.
-     - The energy and delay of both views on the cell page (``doc/sense_amp.rst``): +101 fJ at
-       tt_1v98 and +43% at ss_1v62 on the C netlist of the first layout, and +101 fJ and +58% on
-       its R and C netlist. The second layout is not built yet and
-       must bring its own figures against the targets. ``parma wiring`` gives the wiring of
-       ``qa``, ``qb`` and ``s`` of an extracted netlist.
+     - The energy and delay of both views on the cell page (``doc/sense_amp.rst``). On the R and C
+       netlist of the second layout the sign-off run of ``make signoff`` on commit 2f25de4 gives
+       +79.8 fJ at tt_1v98 against the +25 fJ target and +47% at ss_1v62 against +20%, so both
+       targets are missed. The first layout gave +101 fJ and +58% on ``delay_pos`` after idle.
+       ``parma wiring`` gives the wiring of ``qa``, ``qb`` and ``s`` of an extracted netlist. On
+       Magic's netlist of the same run it gives 6.62 fF and 6.76 fF on ``qa`` and ``qb``, 1.77 fF
+       between them and 2.06 fF on ``s``, against targets of 3 fF, 0.8 fF and 2 fF, so these are
+       missed too. The attempts are on the cell page.
    * - L3
      - An upper 95% bound of 12 mV from 500 samples admits an estimate of 11.37 mV, and a true
        sigma of 11.37 mV reads above 12 mV in 40 samples with a probability of 0.29. The least-area
@@ -234,11 +248,12 @@ part and the test that it must bring.
        matched device, the trip-point shift for a 20 mV gate shift with mismatch off, which is
        deterministic. Sigmas of two views are compared only with 500 samples in each.
      - ``make weights`` (``parma weights``), with ``tests/test_weights.py`` holding a 10 mV shift
-       of one input gate to a 10 mV shift of the trip point within 0.5 mV. On the first layout
-       (``make weights`` on commit 80a4bc5) the weights of the input and latch NMOS devices agree
-       within 3.2% at tt_1v62 and tt_1v98, and those of the PMOS latch devices, 0.6 mV to 1.3 mV
-       for 20 mV, are 15% to 26% higher extracted. On the R and C netlist (``make weights`` on
-       commit d0f76e9) the NMOS weights agree within 7.1% and the PMOS weights are 21% to 33%
+       of one input gate to a 10 mV shift of the trip point within 0.5 mV. On the R and C netlist
+       of the second layout (``make weights`` on commit 2f25de4) the input weights agree with the
+       schematic's within 1.0% at tt_1v62 and tt_1v98. The latch NMOS weights are 2.6% to 9.6%
+       lower, within the 10% target. The PMOS latch weights, 0.5 mV to 1 mV for 20 mV, are 13% to
+       29% lower and miss it. On the R and C netlist of the first layout (``make weights`` on
+       commit d0f76e9) the NMOS weights agreed within 7.1% and the PMOS weights were 21% to 33%
        higher.
    * - L5
      - The kit's tap rules keep the VSS and VDD taps at least 0.31 µm apart, each with its own
@@ -246,16 +261,20 @@ part and the test that it must bring.
        on li1 or met1 would cut the ring that the ring check requires closed, or short to a rail.
      - medium
      - Two tap strips side by side, every crossing on met2 with equal via stacks on qa and qb, no
-       other net on tap, li1 or met1 over a ring, and both strips counted in the box mode.
+       other net on tap, li1 or met1 over a ring, and both strips counted in the box model. The
+       second layout, now drawn, draws the VSS tap of the P+ ring and the VDD tap of the N+ ring
+       as two strips 0.31 µm apart. Every net crosses them on met2, and qa and qb each cross on one
+       column with a via at each end.
      - ``make check-ring`` (``parma check-ring``) confirms a closed loop of P+ tap, li1 and met1
        labelled VSS around every input and latch NMOS finger, and the fault
-       ``guard_ring_removed`` of ``signoff/sense_amp.toml`` must be caught by it.
-       ``tests/test_ringcheck.py`` fails a 5 nm gap on each layer, a finger outside the ring, N+
-       tap and a missing label. DRC and LVS of the sign-off run catch a ring that touches another
-       net.
+       ``guard_ring_removed`` of ``signoff/sense_amp.toml`` is caught by it in the sign-off run of
+       ``make signoff`` on commit 2f25de4. ``tests/test_ringcheck.py`` fails a 5 nm gap on each
+       layer, a finger outside the ring, N+ tap and a missing label. DRC and LVS of the sign-off
+       run catch a ring that touches another net, and DRC in the kit's KLayout deck and in Magic
+       passes on the second layout in the same run.
    * - T1
-     - Magic's R and C extraction of the hand sizing carries 956 resistors, 875 of them on VDD and
-       VSS. One offset run took 2.1 s to 2.5 s of a core on the C netlist and 8.0 s to 9.0 s on the
+     - Magic's R and C extraction of the hand sizing on the first layout carried 956 resistors, 875
+       of them on VDD and VSS. One offset run took 2.1 s to 2.5 s of a core on the C netlist and 8.0 s to 9.0 s on the
        R and C netlist, and a stand-in of sixteen amplifiers ran a 160 ns pattern in 21.5 s with C
        and 387 s with R and C, so the CI table of the plan grew to about 92 minutes against 60.
      - high
@@ -263,16 +282,17 @@ part and the test that it must bring.
        ``parma pex`` (``make pex``), given to sign-off under ``extracted``. The network of each
        supply is replaced by its exact equivalent among the port and the drain, source and body
        terminals of every device that is not a dummy, and every other node that a device or a
-       capacitor touches is tied to the port by its driving-point resistance. Every capacitor is
-       kept. Every run uses the KLU solver.
+       capacitor touches is tied to the port by its driving-point resistance. Every resistor under
+       10 Ω is then shorted, and only a capacitor whose two ends it joins is dropped. Every run uses
+       the KLU solver.
      - ``tests/test_pex.py`` holds the reduction to hand values on small networks and, with
        ngspice, holds an inverter's delay on the full and the reduced netlists within 0.1 ps
-       while a netlist without the supply resistance differs by more. On the hand sizing the
-       supply resistors fall from 875 to 243, and ``signoff sim`` of the delay bench on commit
-       d0f76e9 gives the same figures on Magic's netlist and on the reduced one within 0.02 ps at
-       every corner. The
-       measured times and the CI table built from them are on the cell page
-       (``doc/sense_amp.rst``), and ``.ci/run`` prints the stage times on every run.
+       while a netlist without the supply resistance differs by more. On the first layout of the
+       hand sizing, which is no longer drawn, the supply resistors fell from 875 to 243, and
+       ``signoff sim`` of the delay bench on commit d0f76e9 gave the same figures on Magic's
+       netlist and on the reduced one within 0.02 ps at every corner. The measured times of the
+       first layout and the CI table built from them are on the cell page (``doc/sense_amp.rst``),
+       and ``.ci/run`` prints the stage times on every run.
    * - T2
      - Input and latch NMOS pairs of four 2.0 µm fingers each, cut by count, leave one input
        finger a side under four latch fingers. The generator stacks a latch finger on every input
@@ -293,14 +313,16 @@ part and the test that it must bring.
      - The sign-off delay bench is run on the R and C netlist at every corner before the change
        lands, and a corner over 400 ps is mended in the same landing (tail or latch NMOS width,
        or the resistance of the layout).
-     - ``signoff sim`` of the delay bench on Magic's R and C netlist of commit d0f76e9 gives at
-       most 396.3 ps (``delay_pos``) and 362.4 ps (``delay_neg``), both at ss_1v62, so no mend was
-       needed. That bench took ``delay_neg`` back to back. Since it takes both signs after idle
-       and back to back (T5), the sign-off run of ``.ci/run`` on commit a19c232 gives at most
-       396.3 ps and 398.7 ps, both after idle at ss_1v62. The sign-off run of every landing holds
-       both rows at every corner. The fault ``tail_minimum`` of ``signoff/sense_amp.toml``, one
-       tail finger of 0.42 µm, fails ``delay_pos`` at 817.1 ps at ss_1v62 in the same run, with
-       10 of its 12 values over the row.
+     - ``signoff sim`` of the delay bench on Magic's R and C netlist of the first layout on commit
+       d0f76e9 gave at most 396.3 ps (``delay_pos``) and 362.4 ps (``delay_neg``), both at
+       ss_1v62, so no mend was needed. That bench took ``delay_neg`` back to back. With both signs
+       taken after idle and back to back (T5), the sign-off run of ``.ci/run`` on commit a19c232
+       gave at most 396.3 ps and 398.7 ps on the first layout, both after idle at ss_1v62, and
+       the fault ``tail_minimum`` of ``signoff/sense_amp.toml``, one tail finger of 0.42 µm,
+       failed ``delay_pos`` at 817.1 ps at ss_1v62 in that run, with 10 of its 12 values over the
+       row. On the second layout the sign-off run of ``make signoff`` on commit 2f25de4 gives at
+       most 368.3 ps (``delay_pos`` after idle at ss_1v62) and catches ``tail_minimum`` on
+       ``delay_pos``. The sign-off run of every landing holds both rows at every corner.
    * - T4
      - The reviewer scaled the best probe product of energy and sigma squared, 34,000 fJ·mV², by
        1.09² for the read after idle, which would put the least sigma at 250 fJ at 12.7 mV.
@@ -323,9 +345,11 @@ part and the test that it must bring.
      - ``tests/test_offset.py`` holds the common source of the read after idle within 10 mV of its
        DC value as the deciding edge starts, with mismatch off, and holds both trip points on a
        behavioural stand-in whose trip point falls after an EN cycle, as ``tests/test_balance.py``
-       does for the balance bench. ``make mc`` on commit 4a6185f gives a sigma of 14.70 mV and
-       15.93 mV after idle at tt_1v62 and tt_1v98 against 13.19 mV and 14.19 mV back to back
-       (``doc/montecarlo.rst``).
+       does for the balance bench. ``make mc`` on commit 4a6185f, on the first layout, gives a
+       sigma of 14.70 mV and 15.93 mV after idle at tt_1v62 and tt_1v98 against 13.19 mV and
+       14.19 mV back to back over 500 samples (``doc/montecarlo.rst``). On the second layout the
+       sign-off run of ``make signoff`` on commit 2f25de4 gives 14.07 mV and 15.19 mV after idle
+       against 13.77 mV and 14.47 mV back to back over 40 samples.
    * - T6
      - ``parma fit``, ``parma mc``, ``parma agreement`` and ``parma weights`` started
        ``os.cpu_count()`` workers, so a run on two granted cores of an eight-core machine started
