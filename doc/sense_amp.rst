@@ -929,7 +929,10 @@ source sits 0.15 mV to 0.21 mV from its operating point in the read after idle a
 An offset run takes 26 decisions, 13 for each read. On the first layout the 240 runs of the
 sign-off run of ``.ci/run`` on commit a19c232 took 2.38 s on average from deck to log and at most
 4.72 s, and those of ``make mc`` on commit 4a6185f 2.46 s of a core on average and at most 3.97 s.
-The plan allows 5 s a run, so the resolution was kept at 0.16 mV.
+On the second layout the 240 runs of the sign-off run of ``.ci/run`` on commit 1ef2145, in a clean
+clone on two cores, took 2.21 s on average. The longest, 5.09 s, was sample 2 at tt_1v62, which
+started with the run itself, and every other run took at most 2.68 s. The plan allows 5 s a run,
+so the resolution stays at 0.16 mV.
 
 Cost of sign-off
 ----------------
