@@ -11,13 +11,9 @@ from parma.errors import ParmaError
 from parma.netlist import write_atomic
 
 SUPPLIES = ("VDD", "VSS")
-# a resistor under this is shorted. Magic's pieces of 0.2 to 0.8 ohm, with the femtofarads beside
-# them, made ngspice take steps of under a ps through a quiet precharge at the benches' reltol of
-# 3e-5, and with those shorted one offset run of 240 still stopped at "Timestep too small" on the
-# falling EN edge (ss_1v62, sample 14, sign-off run of commit 15ba0f1) while the shortest resistor
-# left was 5.4 ohm. Shorting under 10 ohm instead on that commit's netlist moved delay_pos at
-# ss_1v62 by -0.33 ps, the energy at tt_1v98 by -0.04 fJ and the balance at ss_1v98 by nothing,
-# and that run then finished with the same offset.
+# Magic's pieces of a few ohm beside femtofarads stall ngspice at the benches' reltol of 3e-5 (one
+# offset run of the sign-off run on 15ba0f1 stopped at "Timestep too small" with 5.4 ohm left), and
+# shorting them moved delay_pos at ss_1v62 by -0.33 ps on that netlist
 SHORTED_OHMS = 10.0
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

@@ -1,31 +1,19 @@
 """The second layout of the sense amplifier: rows of shared diffusion with the wiring over the devices.
 
 Bottom to top, inside a P+ guard ring on VSS:
-    D  the lower matched NMOS row:  dummy | qb latch_nb xb input_b s input_a xa latch_na qa | dummy
-       the gap of the NMOS cross-couple
-    U  the upper matched NMOS row:  dummy | qa latch_na xa input_a s input_b xb latch_nb qb | dummy
+    D  lower matched NMOS row:  dummy | qb latch_nb xb input_b s input_a xa latch_na qa | dummy
+    U  upper matched NMOS row:  dummy | qa latch_na xa input_a s input_b xb latch_nb qb | dummy
     T  the tail between the NMOS buffers
-and inside an N+ ring on VDD in the n-well, the two tap strips side by side below it:
-    P  the lower latch PMOS row:    dummy | qa latch_pa VDD latch_pb qb | dummy
-       the gap of the PMOS cross-couple
-    Q  the upper latch PMOS row:    dummy | qb latch_pb VDD latch_pa qa | dummy
-    R  the precharge pair between the PMOS buffers:  qb precharge_b VDD precharge_a qa
-
-Each matched group is two rows, the lower the A and B exchange of the upper, so A sits top left
-and bottom right and the pair is common centroid, and the cell is its own mirror image about
-x = 0 with A and B exchanged (design review L1). Every latch node has one end region of each row.
+and inside an N+ ring on VDD in the n-well, whose tap strip stands beside the P+ ring's:
+    R  the precharge pair between the PMOS buffers:  qa precharge_a VDD precharge_b qb
+    P  lower latch PMOS row:    dummy | qa latch_pa VDD latch_pb qb | dummy
+    Q  upper latch PMOS row:    dummy | qb latch_pb VDD latch_pa qa | dummy
 
 The cross-couple at each end of a group needs no metal. The upper row's outer latch gate is
 carried by poly down the gap to a contact over the end of the lower row, whose end contact rises
-to it on li1; the upper row's end contact comes down on li1, over that poly, to the contact of the
-lower row's outer latch gate. The two nets of the left end then reach the right end on met1
-tracks in the gap, and because one runs from high on the left to low on the right and the other
-the other way, one of them crosses on met2: qa in the NMOS gap and qb in the PMOS gap, so that
-each latch node takes one crossing.
-
-qa and qb rise from the NMOS gap to the PMOS gap and on to the buffer gates on one met2 column
-each, over the devices and across both tap strips (design review L5). The outputs, the enable and
-the bitlines have a met2 column each; only the rails use li1 to reach the rings.
+to it on li1, and the upper row's end contact comes down on li1, over that poly, to the contact of
+the lower row's outer latch gate. The two pieces of each latch node then meet on three met1
+tracks in the gap, where one net crosses the other on met2: qa in the NMOS gap, qb in the PMOS gap.
 
 Lengths are integer nanometres, the database unit of the GDS.
 """
@@ -320,14 +308,14 @@ def _gap(kind, lower, upper):
     # the two lower gate contacts of a group whose outer gates are neighbours keep the poly spacing
     d = max(0, up5((2 * PAD_HALF_X + POLY_SPACE - 2 * g + 1) // 2))
     j = max(200, up5(POLY_SPACE + JOG // 2 + PAD_HALF_X + g + d - c))
-    return Gap(PAD_OFFSET[kind], j, d), c, g
+    return Gap(PAD_OFFSET[kind], j, d)
 
 
 def stack(design):
     rows = build_rows(design)
     D, U, T, P, Q, R = (rows[k] for k in "DUTPQR")
-    n_gap, _, _ = _gap("nfet", D, U)
-    p_gap, _, _ = _gap("pfet", P, Q)
+    n_gap = _gap("nfet", D, U)
+    p_gap = _gap("pfet", P, Q)
 
     y = 0
     nmos_bottom = y
@@ -356,8 +344,6 @@ def stack(design):
 
 # drawing
 
-
-
 class Drawer:
     def __init__(self, cell, n_gap, p_gap):
         self.cell = cell
@@ -365,7 +351,6 @@ class Drawer:
         self.n_gap = n_gap
         self.p_gap = p_gap
         self.npc = []
-        self.y = {}      # named track lines
 
     def add(self, layer, box, net):
         self.cell.add(layer, box, net)
@@ -405,12 +390,10 @@ class Drawer:
         for x, kind in ends:
             (self.mcon if kind == "mcon" else self.via)(x, y, net)
 
-    def column(self, x, y0, y1, net, ends=(True, True)):
-        low = y0 - VIA_END if ends[0] else y0
-        high = y1 + VIA_END if ends[1] else y1
-        self.add("met2", Box(x - TRACK // 2, low, x + TRACK // 2, high), net)
+    def column(self, x, y0, y1, net):
+        self.add("met2", Box(x - TRACK // 2, y0 - VIA_END, x + TRACK // 2, y1 + VIA_END), net)
 
-    def stem(self, finger, strip_y, edge, to_y):
+    def stem(self, finger, edge, to_y):
         """Poly from a gate's diffusion edge (the cell's poly reaches past it) to a contact line."""
         half = finger.cell.l // 2
         self.add("poly", rect(finger.x - half, edge, finger.x + half, to_y), finger.gate)
@@ -440,7 +423,7 @@ class Drawer:
         assert unit_l.sd[end] == net_b and unit_u.sd[end] == net_a
 
         # the upper gate down the gap to a contact over the lower row's end
-        self.stem(g_upper, upper.y, upper.bottom, y_jog - JOG // 2)
+        self.stem(g_upper, upper.bottom, y_jog - JOG // 2)
         self.add("poly", rect(g_upper.x, y_jog - JOG // 2, xj, y_jog + JOG // 2), net_b)
         self.add("poly", rect(xj - JOG // 2, y_low, xj + JOG // 2, y_jog + JOG // 2), net_b)
         self.pad(xj, y_low, net_b)
@@ -448,11 +431,10 @@ class Drawer:
         self.li_line(xc, y_low, xj, y_low, net_b, 2 * PAD_HALF_Y)
 
         # the lower gate up to its contact, reached by li1 from the upper row's end
-        self.stem(g_lower, lower.y, lower.top, y_pad)
+        self.stem(g_lower, lower.top, y_pad)
         self.pad(xp, y_pad, net_a)
         self.li_line(xc, y_pad - CONTACT // 2, xc, upper.bottom, net_a)
         self.li_line(xc, y_pad, xp, y_pad, net_a, 2 * PAD_HALF_Y)
-        return xc
 
     def crossing(self, lower, upper, gap, e):
         """The two nets of a group from left to right on three met1 tracks, net A (the upper row's
@@ -476,20 +458,18 @@ class Drawer:
         self.track(y_lo, [(-c, "mcon"), (0, "via")], b)
         self.column(0, y_lo, y_hi, b)
         self.track(y_hi, [(0, "via"), (c, "mcon")], b)
-        return y_lo, y_mid, y_hi
 
     def group(self, lower, upper, gap, e, ends, ring):
         """A matched group: its cross-couple, its crossing, the main columns' stubs to the ends of
         one of its rows, and its dummies."""
         for side in (-1, 1):
             self.cross_couple(lower, upper, gap, side)
-        tracks = self.crossing(lower, upper, gap, e)
+        self.crossing(lower, upper, gap, e)
         unit = ends.strips[1]
         last = len(unit.sd) - 1
         self.track(ends.y, [(unit.sd_x(0), "mcon"), (-E, "via")], unit.sd[0])
         self.track(ends.y, [(unit.sd_x(last), "mcon"), (E, "via")], unit.sd[last])
         self.dummies(lower, upper, ring)
-        return tracks
 
     def dummies(self, lower, upper, ring):
         inner = self.cell.rings[ring].inner
@@ -519,7 +499,7 @@ class Drawer:
             self.add("poly", Box(min(xs + gates) - half, y - PAD_HALF_Y, max(xs + gates) + half, y + PAD_HALF_Y), net)
             bottom, top = row.diff(strip)
             for finger in strip.fingers:
-                self.stem(finger, row.y, top if y > row.y else bottom, y)
+                self.stem(finger, top if y > row.y else bottom, y)
             for x in xs:
                 self.add("licon", square(x, y, CONTACT), net)
                 self.add("li", Box(x - PAD_HALF_Y, y - CONTACT // 2, x + PAD_HALF_Y, y + CONTACT // 2), net)
@@ -543,7 +523,7 @@ class Drawer:
         self.devices()
 
         # the NMOS group; the main columns start at the ends of row U
-        n_lo, n_mid, n_hi = self.group(D, U, self.n_gap, E, U, "nmos")
+        self.group(D, U, self.n_gap, E, U, "nmos")
         # s: the two rows' middle contacts joined on li1 by two branches at +-S_BRANCH, so that the
         # crossing's centre column stands over bare field and each latch node's tracks cross s alike
         low, high = D.top + 20 + LI_SPACE + CONTACT // 2, U.bottom - 20 - LI_SPACE - CONTACT // 2
@@ -560,7 +540,7 @@ class Drawer:
         for row, y, edge in ((U, y_top, U.top), (D, y_bottom, D.bottom)):
             for finger in row.strips[1].fingers[1:3]:
                 x = (1 if finger.x > 0 else -1) * max(abs(finger.x), INPUT_X)
-                self.stem(finger, row.y, edge, y)
+                self.stem(finger, edge, y)
                 self.pad(x, y, finger.gate)
         x_in = max(abs(U.strips[1].fingers[1].x), INPUT_X)
         self.track(y_top, [(-x_in, "mcon"), (-BL_X, "via")], "BL")
@@ -574,7 +554,6 @@ class Drawer:
         self.via(-x_in, y_bottom, "BLB")
         self.add("met1", Box(-x_in - VIA_END, y_bottom - TRACK // 2, -x_in + VIA_END, y_bottom + TRACK // 2), "BLB")
         self.add("met2", Box(-x_in - VIA_END, y_bottom - TRACK // 2, BL_X + TRACK // 2, y_bottom + TRACK // 2), "BLB")
-        self.y.update(n_lo=n_lo, n_mid=n_mid, n_hi=n_hi, y_top=y_top, y_line=y_line)
 
         # the tail row: bars on top, rails up to the ring, s down to the matched rows
         n_inner = rings["nmos"].inner
@@ -590,10 +569,9 @@ class Drawer:
             self.track(y_t, [(x, "mcon"), (sign * E, "via")], net)
             xs = [x for x, _ in self.sd_of(T, out)]
             self.track(T.y, [(x, "mcon") for x in xs] + [(sign * OUT_X, "via")], out)
-        self.y.update(y_t=y_t)
 
         # the PMOS group; the main columns end at the ends of row P
-        p_lo, p_mid, p_hi = self.group(P, Q, self.p_gap, P_TWIST, P, "pmos")
+        self.group(P, Q, self.p_gap, P_TWIST, P, "pmos")
         p_inner = rings["pmos"].inner
         unit_q = Q.strips[1]
         self.li_line(unit_q.sd_x(1), Q.top, unit_q.sd_x(1), p_inner.y1 + RING_WIDTH // 2, "VDD")
@@ -621,7 +599,6 @@ class Drawer:
             self.track(y_r, [(x, "mcon"), (sign * E, "via")], net)
             xs = [x for x, _ in self.sd_of(R, out)]
             self.track(R.y, [(x, "mcon") for x in xs] + [(sign * OUT_X, "via")], out)
-        self.y.update(p_lo=p_lo, y_r=y_r)
 
         # main columns
         self.column(-E, U.y, P.y, "qa")
@@ -633,7 +610,7 @@ class Drawer:
         self.column(OUT_X, T.y, R.y, "OUTB")
         self.column(-BL_X, y_line, y_top, "BL")
         self.add("met2", Box(BL_X - TRACK // 2, y_bottom - TRACK // 2, BL_X + TRACK // 2, y_top + VIA_END), "BLB")
-        self.pins()
+        self.pins(y_r, y_line, y_top)
         self.merge_npc()
         return self.cell
 
@@ -687,14 +664,12 @@ class Drawer:
         for band in bands:
             self.add("psdm", band, "")
 
-    def pins(self):
+    def pins(self, y_r, y_line, y_top):
         """Each signal pin on a via of its met2 column, so that the port is a node of its net's
-        resistor network. A label away from the vias left a resistor of 0.2 to 0.6 ohm between the
-        port and its net in Magic's R and C netlist, which slowed ngspice about 40 times at the
-        benches' tolerance; parma pex now shorts every resistor under 10 ohm as well."""
-        rows, y = self.rows, self.y
-        for net, x, at in (("EN", -EN_X, y["y_r"]), ("OUT", -OUT_X, rows["R"].y), ("OUTB", OUT_X, rows["R"].y),
-                           ("BL", -BL_X, y["y_line"]), ("BLB", BL_X, y["y_top"])):
+        resistor network in Magic's R and C netlist rather than the end of a stub of under 1 ohm."""
+        row = self.rows["R"]
+        for net, x, at in (("EN", -EN_X, y_r), ("OUT", -OUT_X, row.y), ("OUTB", OUT_X, row.y),
+                           ("BL", -BL_X, y_line), ("BLB", BL_X, y_top)):
             self.add("met2_pin", Box(x - TRACK // 2, at - VIA_END, x + TRACK // 2, at + VIA_END), net)
             self.cell.labels.append(("met2_label", net, x, at))
         for region, ring in self.cell.rings.items():
