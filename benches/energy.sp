@@ -1,6 +1,7 @@
 * energy: energy per decision at 100 MHz, eight decisions of alternating sign
-* the two EN inverters have their own supply, and its charge is counted with that of VDD,
-* because an ideal source on EN would take back on the falling edge what it gave on the rising one
+* the figure is the charge from VDD plus the charge into the EN pin, times VDD. Only current into
+* the pin is counted, because the charge that leaves it on the falling edge draws from no supply.
+* The EN driver's whole supply is printed beside it as driver_fj and is not part of the figure.
 
 .include $ROOT/benches/fixture.sp
 
@@ -15,11 +16,15 @@ Xdut bl blb en out outb vdd vss sense_amp
 .control
 tran 5p 91n
 let vsupply = v(vdd)[0]
-* eight whole cycles, each from just before an EN rising edge; the first cycle settles the latch
-meas tran charge_vdd integ i(vdd) from=10.5n to=90.5n
-meas tran charge_en integ i(vdden) from=10.5n to=90.5n
-let energy_fj = -(charge_vdd + charge_en) * vsupply / 8 * 1e15
-print energy_fj
+let into_pin = i(ven) * (i(ven) gt 0)
+* eight whole cycles between rising edges of clk; the first cycle settles the latch
+meas tran charge_vdd integ i(vdd) from=11n to=91n
+meas tran charge_pin integ into_pin from=11n to=91n
+meas tran charge_driver integ i(vdden) from=11n to=91n
+let energy_fj = (-charge_vdd + charge_pin) * vsupply / 8 * 1e15
+let pin_fj = charge_pin * vsupply / 8 * 1e15
+let driver_fj = -charge_driver * vsupply / 8 * 1e15
+print energy_fj pin_fj driver_fj
 .endc
 
 .end

@@ -146,13 +146,17 @@ class Power:
 
 def power(c_p, c_x, c_clock, vdd, frequency):
     """Equations (3) to (5) in W, each capacitance charged to VDD once a cycle (C VDD^2 f); the
-    paper prints C V f."""
+    paper prints C V f.
+
+    The clock term is the charge that the EN pin takes on its rising edge, C_CK VDD^2 f, where
+    equation (4) prints 2 C_CK V f. The falling edge gives that charge back to VSS through the
+    driver and draws nothing from a supply, so it is counted once."""
     _positive(vdd=vdd, frequency=frequency)
     for name, value in (("c_p", c_p), ("c_x", c_x), ("c_clock", c_clock)):
         _finite(**{name: value})
         if value < 0:
             raise EquationError(f"{name} = {value!r} must not be negative")
-    return Power((2 * c_p + c_x) * vdd ** 2 * frequency, 2 * c_clock * vdd ** 2 * frequency)
+    return Power((2 * c_p + c_x) * vdd ** 2 * frequency, c_clock * vdd ** 2 * frequency)
 
 
 def energy(c_p, c_x, c_clock, vdd, frequency):

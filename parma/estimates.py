@@ -146,15 +146,17 @@ class Estimate:
 
     A node capacitance is the sum of the own capacitances (intrinsic, overlap and junction) of
     the device terminals on the node. For the energy each node is taken as the mean of its
-    capacitance in the precharged and the decided state, between which it swings.
+    capacitance in the precharged and the decided state, between which it swings. C_CK is the
+    gate capacitance of each device on EN in the state where it conducts: the tail when
+    decided and the precharge devices when precharged. The mean of the two states would miss
+    about half of the tail's channel, which EN charges on every rising edge.
 
-    The energy bench also counts two loads that the equations leave out. They are kept as
-    extra terms, each node charged once a decision: ``buffer_energy`` for the output that
-    rises (buffer drains and the 10 fF load) and ``driver_energy`` for the EN driver's own
-    nodes (the node between its inverters and its drains on EN). The delay is compared at the
-    latch outputs, so the buffers are left out there. Current that flows straight through the
-    cell (at the edges of EN, while the latch resolves, and in the buffers) is in neither the
-    equations nor the extra terms."""
+    The energy bench also counts a load that the equations leave out, kept as
+    ``buffer_energy``: the output that rises (buffer drains and the 10 fF load), charged once a
+    decision. The EN driver's own nodes are not counted, as the bench counts only the charge
+    into the EN pin. The delay is compared at the latch outputs, so the buffers are left out
+    there. Current that flows straight through the cell (at the edges of EN, while the latch
+    resolves, and in the buffers) is in neither the equations nor the extra term."""
     vdd: float
     split: float
     c_load: float
@@ -166,7 +168,6 @@ class Estimate:
     c_x: float
     c_clock: float
     c_output: float
-    c_driver: float
 
     @property
     def delay(self):
@@ -184,13 +185,14 @@ class Estimate:
         return self.c_output * self.vdd ** 2
 
     @property
-    def driver_energy(self):
-        return self.c_driver * self.vdd ** 2
+    def clock_energy(self):
+        """The clock term of equation (4), in J a decision: the share of the EN pin."""
+        return equations.power(self.c_p, self.c_x, self.c_clock, self.vdd, FREQUENCY).clock / FREQUENCY
 
     @property
     def bench_energy(self):
-        """The equations' energy with both extra terms: the figure to hold against the energy bench."""
-        return self.energy + self.buffer_energy + self.driver_energy
+        """The equations' energy with the buffer term: the figure to hold against the energy bench."""
+        return self.energy + self.buffer_energy
 
 
 class _Points:
@@ -287,9 +289,9 @@ def extract(figures, cells, corner, path=FIXTURE):
         beta_input=beta_input,
         c_p=points.swing("qa", cell),
         c_x=sum(points.swing(node, cell) for node in x_nodes),
-        c_clock=points.swing("EN", cell),
+        c_clock=(points.capacitance("decided", "EN", tail)
+                 + points.capacitance("precharged", "EN", _named(cell, "precharge_a") + _named(cell, "precharge_b"))),
         c_output=points.swing("OUT", cell) + load,
-        c_driver=points.swing("enb", driver) + points.swing("en", driver),
     )
 
 

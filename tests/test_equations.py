@@ -63,12 +63,12 @@ def test_relative_mismatch_must_be_a_difference():
 # equation (18): 0.7 V + V_SS < V_I < VDD - 0.6 V + 0.7 V
 @pytest.mark.parametrize("common_mode, inside", [(0.701, True), (0.699, False), (1.899, True), (1.901, False)])
 def test_window_bounds(common_mode, inside):
-    assert equations.common_mode_window(1.8, 0.7, 0.6) == pytest.approx((0.7, 1.9))
+    assert equations.common_mode_window(1.8, 0.7, 0.6) == pytest.approx((0.7, 1.9), abs=1e-9)
     assert equations.in_window(common_mode, 1.8, 0.7, 0.6) is inside
 
 
 def test_window_follows_vss():
-    assert equations.common_mode_window(1.8, 0.7, 0.6, vss=0.1) == pytest.approx((0.8, 1.9))
+    assert equations.common_mode_window(1.8, 0.7, 0.6, vss=0.1) == pytest.approx((0.8, 1.9), abs=1e-9)
 
 
 def test_window_needs_thresholds():
@@ -78,11 +78,11 @@ def test_window_needs_thresholds():
 
 @pytest.mark.parametrize("values", [(3.0, 4.0, 12.0), (12.0, 4.0, 3.0), (4.0, 12.0, 3.0)])
 def test_rms_sum_in_any_order(values):
-    assert equations.rms(values) == pytest.approx(13.0)
+    assert equations.rms(values) == pytest.approx(13.0, rel=1e-12)
 
 
 def test_rms_takes_signs_away():
-    assert equations.rms([-3.0, 4.0]) == pytest.approx(5.0)
+    assert equations.rms([-3.0, 4.0]) == pytest.approx(5.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("values", [[], [1.0, math.nan]])
@@ -105,11 +105,12 @@ def test_delay_refuses_an_input_past_its_range():
 
 
 def test_energy_by_hand():
-    # (2 * 10 fF + 20 fF + 2 * 5 fF) * 1.8 V^2 = 50 fF * 3.24 V^2 = 162 fJ
+    # (2 * 10 fF + 20 fF) * 1.8 V^2 = 129.6 fJ of signal and 5 fF * 3.24 V^2 = 16.2 fJ of clock: 145.8 fJ
     power = equations.power(c_p=10e-15, c_x=20e-15, c_clock=5e-15, vdd=1.8, frequency=1e8)
-    assert power.signal == pytest.approx(40e-15 * 3.24 * 1e8)
-    assert power.clock == pytest.approx(10e-15 * 3.24 * 1e8)
-    assert equations.energy(10e-15, 20e-15, 5e-15, 1.8, 1e8) == pytest.approx(162e-15)
+    assert power.signal * 1e6 == pytest.approx(12.96, rel=1e-6)
+    assert power.clock * 1e6 == pytest.approx(1.62, rel=1e-6)
+    assert power.total * 1e6 == pytest.approx(14.58, rel=1e-6)
+    assert equations.energy(10e-15, 20e-15, 5e-15, 1.8, 1e8) * 1e15 == pytest.approx(145.8, rel=1e-6)
 
 
 def test_energy_refuses_negative_capacitance():

@@ -48,7 +48,7 @@ def delay_run(sizing, tmp_path_factory):
 @pytest.fixture(scope="module")
 def energy_run(sizing, tmp_path_factory):
     bench = (ROOT / "benches" / "energy.sp").read_text()
-    return sim.run(bench, netlist.render(sizing), CORNER, ["energy_fj"], name="energy",
+    return sim.run(bench, netlist.render(sizing), CORNER, ["energy_fj", "pin_fj"], name="energy",
                    folder=tmp_path_factory.mktemp("energy"))
 
 
@@ -72,8 +72,15 @@ def test_energy(estimate, energy_run):
     measured = energy_run["energy_fj"]
     assert abs(predicted / measured - 1) <= TOLERANCE, (
         f"{predicted:.1f} fJ ({estimate.energy * 1e15:.1f} fJ from equations (3) to (5), "
-        f"{estimate.buffer_energy * 1e15:.1f} fJ buffer, {estimate.driver_energy * 1e15:.1f} fJ driver) "
-        f"against {measured:.1f} fJ")
+        f"{estimate.buffer_energy * 1e15:.1f} fJ buffer) against {measured:.1f} fJ")
+
+
+@pytest.mark.ngspice
+def test_clock_term_against_the_enable_pin(estimate, energy_run):
+    # the clock term of equation (4) is the charge into the EN pin, which the energy bench prints apart
+    predicted = estimate.clock_energy * 1e15
+    measured = energy_run["pin_fj"]
+    assert abs(predicted / measured - 1) <= 0.30, f"{predicted:.2f} fJ against {measured:.2f} fJ into EN"
 
 
 @pytest.mark.ngspice
@@ -104,10 +111,25 @@ def test_output_capacitance_counts_every_terminal(sizing):
     estimate = estimates.extract(synthetic(cells), cells, CORNER)
     # on qa: 7 gates (latch_nb, latch_pb, buffer_na, buffer_pa) of 4 terms and 5 drains
     # (latch_na, latch_pa, precharge_a) of 3 terms
-    assert estimate.c_load == pytest.approx(43e-15)
-    assert estimate.vt_p == pytest.approx(0.5)
-    assert estimate.i_tail == pytest.approx(2e-4)
-    assert estimate.beta_input == pytest.approx((2e-3) ** 2 / (2 * 2e-4))
+    assert estimate.c_load * 1e15 == pytest.approx(43, rel=1e-9)
+    assert estimate.c_p * 1e15 == pytest.approx(43, rel=1e-9)
+    # x nodes: 4 x (input drain + latch NMOS source) of 3 terms; s: 4 input sources and 2 tail drains
+    assert estimate.c_x * 1e15 == pytest.approx(4 * 6 + 18, rel=1e-9)
+    # EN: 2 tail and 2 precharge gates of 4 terms
+    assert estimate.c_clock * 1e15 == pytest.approx(16, rel=1e-9)
+    # OUT: 3 buffer drains of 3 terms and the 10 fF load
+    assert estimate.c_output * 1e15 == pytest.approx(19, rel=1e-9)
+    assert estimate.vt_p == pytest.approx(0.5, rel=1e-9)
+    assert estimate.i_tail * 1e6 == pytest.approx(200, rel=1e-9)
+    assert estimate.beta_input * 1e3 == pytest.approx((2e-3) ** 2 / (2 * 2e-4) * 1e3, rel=1e-9)
+
+
+def test_bench_energy_by_hand(sizing):
+    # (2 x 43 + 42 + 16 + 19) fF x 1.98 V^2 = 163 fF x 3.9204 V^2 = 639.0 fJ
+    cells = netlist.render(sizing)
+    estimate = estimates.extract(synthetic(cells), cells, CORNER)
+    assert estimate.bench_energy * 1e15 == pytest.approx(639.0, abs=0.1)
+    assert estimate.clock_energy * 1e15 == pytest.approx(16 * 1.98 ** 2, rel=1e-9)
 
 
 def test_missing_vector(sizing):
@@ -158,7 +180,7 @@ def test_fixture_is_that_of_the_benches(sizing):
     assert fixture in deck
     for name in ("delay", "energy", "offset", "balance"):
         assert ".include $ROOT/benches/fixture.sp" in (ROOT / "benches" / f"{name}.sp").read_text()
-    assert estimates.fixture()[1] == pytest.approx(10e-15)
+    assert estimates.fixture()[1] * 1e15 == pytest.approx(10, rel=1e-9)
 
 
 @pytest.mark.parametrize("text, message", [
