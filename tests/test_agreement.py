@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -104,8 +105,8 @@ VTH_TRACE = np.full(TIMES.size, VTH)
 
 def test_nominal_figures_of_known_phases():
     t_start, t_m, ka_tm, kb = agreement.nominal_figures(TIMES, SEED_VS, SEED_VA, VTH_TRACE, V_INPUT, 800.25e-12)
-    assert t_start == pytest.approx(201e-12, rel=1e-9)
-    assert t_m == pytest.approx(551e-12, rel=1e-9)
+    assert t_start == pytest.approx(201e-12, rel=1e-9, abs=0)
+    assert t_m == pytest.approx(551e-12, rel=1e-9, abs=0)
     assert ka_tm == pytest.approx(2e9 * 350e-12, rel=1e-9)
     assert kb == pytest.approx(0.5e9, rel=1e-9)
 
@@ -114,7 +115,7 @@ def test_nominal_figures_in_triode_at_turn_on():
     vs = ramp([(0, 1.3), (100.5e-12, 1.3), (1e-9, 1.3 - 2e9 * 899.5e-12)])
     va = np.full(TIMES.size, 0.9)
     t_start, t_m, ka_tm, kb = agreement.nominal_figures(TIMES, vs, va, VTH_TRACE, V_INPUT, 400.25e-12)
-    assert t_start == t_m == pytest.approx(201e-12, rel=1e-9)
+    assert t_start == t_m == pytest.approx(201e-12, rel=1e-9, abs=0)
     assert ka_tm == 0.0
     assert kb == pytest.approx(2e9, rel=1e-9)
 
@@ -167,12 +168,12 @@ def test_read_nominal_turn_on_between_samples(tmp_path):
     figures = {"vt_input": 0.5, "vt_latch_n": 0.625, "vt_latch_p": 0.4488, "vt_precharge": 0.4}
     nominal = agreement.read_nominal(tmp_path, figures, fingers, sizing, VDD, 0.0)
     stop = 649.6e-12
-    assert nominal.t_start == pytest.approx(201e-12, rel=1e-9)
-    assert nominal.t_m == pytest.approx(551e-12, rel=1e-9)
+    assert nominal.t_start == pytest.approx(201e-12, rel=1e-9, abs=0)
+    assert nominal.t_m == pytest.approx(551e-12, rel=1e-9, abs=0)
     assert nominal.kb == pytest.approx((0.5e9 * 49e-12 + 1.5e9 * (stop - 600e-12)) / (stop - 551e-12), rel=1e-6)
-    assert nominal.c == pytest.approx(20e-6 * (stop - TIMES[70]) / 0.4488, rel=1e-6)
-    assert nominal.beta_input == pytest.approx(1e-4 * sizing["input_a"].nf, rel=1e-9)
-    assert nominal.beta_latch == pytest.approx(2e-4 * sizing["latch_na"].nf, rel=1e-9)
+    assert nominal.c == pytest.approx(20e-6 * (stop - TIMES[70]) / 0.4488, rel=1e-6, abs=0)
+    assert nominal.beta_input == pytest.approx(1e-4 * sizing["input_a"].nf, rel=1e-9, abs=0)
+    assert nominal.beta_latch == pytest.approx(2e-4 * sizing["latch_na"].nf, rel=1e-9, abs=0)
 
 
 # output capacitance
@@ -181,7 +182,7 @@ def test_output_capacitance_of_a_ramp():
     slope = 1.25e9
     current = np.full(TIMES.size, 20e-6)
     c = agreement.output_capacitance(TIMES, VDD - slope * TIMES, current, 100.3e-12, 700.7e-12)
-    assert c == pytest.approx(20e-6 / slope, rel=1e-9)
+    assert c == pytest.approx(20e-6 / slope, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(300e-12, 300e-12), (300.5e-12, 200e-12)])
@@ -204,7 +205,7 @@ GATES = np.round(np.arange(0.3, 1.62 + 1e-9, 0.01), 2)
 @pytest.mark.parametrize("vt, beta, nf", [(0.2, 3.1e-4, 1), (0.25, 1.7e-4, 3)])
 def test_current_factor_of_a_square_law(vt, beta, nf):
     current = beta / 2 * (GATES - vt) ** 2
-    assert agreement.current_factor(GATES, current, 1.62, nf) == pytest.approx(beta * nf, rel=1e-9)
+    assert agreement.current_factor(GATES, current, 1.62, nf) == pytest.approx(beta * nf, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("current, message", [
@@ -255,7 +256,7 @@ def test_predicted_terms_by_hand():
 ])
 def test_share_and_misses(ratios, share, missed):
     sizing = Sizing(Path("x.toml"), (point(-0.5, ratios[0]), point(-0.1, ratios[1])))
-    assert sizing.share == pytest.approx(share)
+    assert sizing.share == pytest.approx(share, abs=1e-9)
     assert sizing.meets is (share >= agreement.TARGET)
     assert [(round(miss.common_mode_v - 1.62, 6), miss.term.name) for miss in sizing.misses()] == missed
 
@@ -278,8 +279,46 @@ def test_totals_by_hand():
 def test_ratios_in_both_orders(order):
     points = [point(-0.5, {"input_beta": 1.1}), point(-0.3, {"input_beta": 0.6}), point(-0.1, {"input_beta": 0.9})]
     sizing = Sizing(Path("x.toml"), tuple(points[::order]))
-    assert agreement._ratios(sizing, TERMS["input_beta"]) == pytest.approx((0.6, 1.1))
-    assert agreement._ratios(sizing, TERMS["load"]) == pytest.approx((1.0, 1.0))
+    assert agreement._ratios(sizing, TERMS["input_beta"]) == pytest.approx((0.6, 1.1), rel=1e-12)
+    assert agreement._ratios(sizing, TERMS["load"]) == pytest.approx((1.0, 1.0), rel=1e-12)
+
+
+# the two measurements of C in one point, without ngspice
+
+def point_run(c_load, tmp_path, monkeypatch):
+    """run_point on the design with ngspice's figures and the raw file's nominal figures fed in."""
+    nominal = replace(NOMINAL, c=10e-15)
+    trips = {term.name: 1.0 + index for index, term in enumerate(agreement.TERMS)}
+    figures = {**{f"vt_{pair}": nominal.vt[pair] for pair in agreement.PAIRS}, "c_load": c_load,
+               **{f"trip_{name}_mv": value for name, value in trips.items()}}
+
+    def run(bench, cells, corner, *, name, folder):
+        log = Path(folder) / "deck.log"
+        log.write_text("")
+        return sim.Result({figure: [value] for figure, value in figures.items()}, Path(folder), log)
+
+    monkeypatch.setattr(agreement.sim, "run", run)
+    monkeypatch.setattr(agreement, "read_nominal", lambda *arguments: nominal)
+    job = agreement.Job(SIZING, "tt_1v62", -0.2, tmp_path / "point")
+    return job, nominal, trips
+
+
+@pytest.mark.parametrize("c_load", [10.19e-15, 9.81e-15, 10e-15])
+def test_measured_and_read_c_within_two_percent(c_load, tmp_path, monkeypatch):
+    job, nominal, trips = point_run(c_load, tmp_path, monkeypatch)
+    found = agreement.run_point(job)
+    assert found.nominal == nominal
+    assert found.simulated == trips
+    assert (found.vdd, found.common_mode) == (1.62, -0.2)
+
+
+@pytest.mark.parametrize("c_load, shown", [(10.21e-15, "10.210"), (9.79e-15, "9.790"), (20e-15, "20.000"),
+                                           (5e-15, "5.000")])
+def test_measured_and_read_c_apart_by_over_two_percent(c_load, shown, tmp_path, monkeypatch):
+    job, _, _ = point_run(c_load, tmp_path, monkeypatch)
+    with pytest.raises(AgreementError) as caught:
+        agreement.run_point(job)
+    assert str(caught.value) == f"{job}: ngspice measured C = {shown} fF and the raw file gives 10.000 fF"
 
 
 # arguments of the study, refused before any run
@@ -431,15 +470,22 @@ def test_page_gives_latch_threshold_weight(order):
 
 # the plot
 
+PLOTTED = [Sizing(Path("x.toml"), (point(-0.5, {"input_beta": 1.31}), point(-0.1, {"latch_vt": 0.69}))),
+           Sizing(Path("y.toml"), (point(-0.3, {"load": 0.2, "input_vt": 3.0}),))]
+
+
+def drawn(tmp_path, monkeypatch):
+    figures = []
+    monkeypatch.setattr(agreement.report, "save_figure", lambda figure, text, path: figures.append(figure))
+    agreement.render_plot(PLOTTED, "a test", tmp_path / "plot.png")
+    (figure,) = figures
+    return figure
+
+
 def test_plot_holds_every_point(tmp_path, monkeypatch):
     from matplotlib import pyplot
 
-    figures = []
-    monkeypatch.setattr(agreement.report, "save_figure", lambda figure, text, path: figures.append(figure))
-    sizings = [Sizing(Path("x.toml"), (point(-0.5, {"input_beta": 1.31}), point(-0.1, {"latch_vt": 0.69}))),
-               Sizing(Path("y.toml"), (point(-0.3, {"load": 0.2, "input_vt": 3.0}),))]
-    agreement.render_plot(sizings, "a test", tmp_path / "plot.png")
-    (figure,) = figures
+    figure = drawn(tmp_path, monkeypatch)
     try:
         plotted = 0
         for axis in figure.axes:
@@ -450,5 +496,27 @@ def test_plot_holds_every_point(tmp_path, monkeypatch):
                 assert left <= x <= right and bottom <= y <= top, (axis.get_title(), x, y)
             plotted += len(points)
         assert plotted == 15
+    finally:
+        pyplot.close(figure)
+
+
+def test_plot_draws_the_bands_at_thirty_percent(tmp_path, monkeypatch):
+    from matplotlib import pyplot
+
+    figure = drawn(tmp_path, monkeypatch)
+    try:
+        assert len(figure.axes) == 2
+        for axis in figure.axes:
+            equality, *bands = axis.get_lines()
+            simulated, predicted = (np.asarray(values, dtype=float) for values in equality.get_data())
+            assert predicted == pytest.approx(simulated, rel=1e-12)
+            factors = []
+            for band in bands:
+                x, y = (np.asarray(values, dtype=float) for values in band.get_data())
+                assert x == pytest.approx(simulated, rel=1e-12)
+                factors.append(y / x)
+            # one band under the line of equality and one over it, in either order
+            assert sorted(factors, key=lambda factor: factor[0]) == [pytest.approx([0.7, 0.7], rel=1e-12),
+                                                                     pytest.approx([1.3, 1.3], rel=1e-12)]
     finally:
         pyplot.close(figure)

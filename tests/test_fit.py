@@ -1,10 +1,13 @@
 import math
+import threading
+import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from parma import fit, mismatch
+from parma import cli, fit, mismatch
 from parma import workers as workers_module
 from parma.errors import SimError
 
@@ -35,6 +38,22 @@ def test_square_law_refuses_bad_curves():
         fit.square_law(gates[:2], [1e-5, 2e-5])
     with pytest.raises(fit.FitError, match="does not rise"):
         fit.square_law(gates, [3e-5, 2e-5, 1e-5])
+
+
+def test_pair_sigmas_by_hand():
+    # four samples, so every sigma divides the squared deviations by n - 1 = 3
+    pair = fit.Pair(fit.Size("nmos", 1.0, 0.15), 5, (0.76, 0.81, 0.86, 0.91, 0.96),
+                    np.array([3.0, -1.0, 5.0, -7.0]) / 1000, np.array([1.0, 3.0, 5.0, 7.0]) / 100,
+                    np.array([4.0, -2.0, 6.0, 0.0]) / 1000, Path("log"))
+    assert pair.samples == 4
+    # deviations 3, -1, 5, -7 mV about a mean of 0
+    assert pair.sigma_vt * 1000 == pytest.approx(math.sqrt(84 / 3), rel=1e-9)
+    # deviations -3, -1, 1, 3 % about a mean of 4 %
+    assert pair.sigma_beta * 100 == pytest.approx(math.sqrt(20 / 3), rel=1e-9)
+    # deviations 2, -4, 4, -2 mV about a mean of 2 mV
+    assert pair.sigma_card * 1000 == pytest.approx(math.sqrt(40 / 3), rel=1e-9)
+    # products of the deviations of dvt and dbeta: -9 + 1 + 5 - 21
+    assert pair.correlation == pytest.approx(-24 / math.sqrt(84 * 20), rel=1e-9)
 
 
 # output of ngspice
@@ -120,6 +139,79 @@ def test_counts_refused(tmp_path):
     with pytest.raises(fit.FitError, match="worker count must be at least 1, not 0"):
         fit.fit(FIVE, samples=40, workers=0, runs=tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_worker_count_refused_on_command_line(tmp_path, capsys):
+    outputs = ["--model", str(tmp_path / "m.toml"), "--doc", str(tmp_path / "mismatch.rst"),
+               "--runs", str(tmp_path / "runs")]
+    assert cli.main(["fit", "--samples", "40", "--workers", "0", *outputs]) == 2
+    assert capsys.readouterr().err == "parma: error: the worker count must be at least 1, not 0\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def made_up_pair(size, samples, seed, folder):
+    random = np.random.default_rng(seed)
+    scale = 1 / math.sqrt(size.area * size.fingers)
+    dvt = random.normal(0, 5e-3 * scale, samples)
+    return fit.Pair(size, seed, (0.76, 0.81, 0.86, 0.91, 0.96), dvt, random.normal(0, 1e-3 * scale, samples),
+                    random.normal(0, 5e-3 * scale, samples), Path(folder) / "log")
+
+
+def test_one_worker_on_command_line(tmp_path, monkeypatch, capsys):
+    # the Monte Carlo runs are made up, so that the serial run costs no ngspice
+    lock = threading.Lock()
+    running = [0]
+    most = [0]
+    folders = []
+
+    def one_at_a_time(size, samples, seed, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+            folders.append(folder)
+        time.sleep(0.01)
+        with lock:
+            running[0] -= 1
+        return made_up_pair(size, samples, seed, folder)
+
+    monkeypatch.setattr(fit, "run_pair", one_at_a_time)
+    model = tmp_path / "m.toml"
+    assert cli.main(["fit", "--samples", "2", "--workers", "1", "--model", str(model),
+                     "--doc", str(tmp_path / "doc" / "mismatch.rst"), "--runs", str(tmp_path / "runs")]) == 0
+    assert "wrote " in capsys.readouterr().out
+    assert most[0] == 1
+    sizes = [fit.Size(kind, w, l) for kind in fit.MODELS for w, l in fit.SIZES[kind]] + \
+        [fit.Size(kind, w, l, fingers) for kind, w, l, fingers in fit.CHECKS]
+    assert sorted(folders) == sorted(tmp_path / "runs" / size.name for size in sizes)
+    assert model.read_text().splitlines()[1] == "# command: parma fit --samples 2 --first-seed 101 --workers 1"
+    assert mismatch.load(model).nmos.scaled
+
+
+# the size table
+
+def test_committed_model_fitted_on_size_table():
+    # a changed table needs a new `make fit`, or the committed model describes sizes that are no longer fitted
+    recorded = tomllib.loads(fit.MODEL.read_text())
+    for kind in fit.MODELS:
+        assert [(size["w_um"], size["l_um"]) for size in recorded[kind]["size"]] == list(fit.SIZES[kind])
+    seeds = [size["seed"] for kind in fit.MODELS for size in recorded[kind]["size"]]
+    assert seeds == list(range(fit.FIRST_SEED, fit.FIRST_SEED + len(seeds)))
+    assert recorded["samples"] == 500
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_size_table_spans_areas_lengths_and_shapes(kind):
+    sizes = fit.check_sizes(fit.SIZES)[kind]
+    assert all(size.fingers == 1 for size in sizes)
+    assert len({round(size.area, 6) for size in sizes}) >= 5
+    assert (min(size.l for size in sizes), max(size.l for size in sizes)) == (0.15, 2.0)
+    assert len({round(size.w / size.l, 3) for size in sizes}) >= 3
+
+
+def test_size_table_holds_r1_finger():
+    # the two-finger pair of design review R1 is checked against the fit of its single finger
+    assert (1.1, 0.35) in fit.SIZES["nmos"]
+    assert ("nmos", 1.1, 0.35, 2) in fit.CHECKS
 
 
 # decks

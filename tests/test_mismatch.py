@@ -29,18 +29,19 @@ def test_hand_check():
 
 
 def test_pair_sigmas(model):
-    assert model.sigma_vt(1.0, 0.15) == pytest.approx(5e-3 * mismatch.factor(1.0, 0.15) / math.sqrt(0.15))
-    assert model.sigma_vt(1.0, 0.15, nmos=False) == pytest.approx(8e-3 / math.sqrt(0.15))
-    assert model.sigma_beta(2.0, 0.5) == pytest.approx(0.01)
-    assert model.sigma_beta(2.0, 0.5, nmos=False) == pytest.approx(0.005)
+    assert model.sigma_vt(1.0, 0.15) == pytest.approx(5e-3 * mismatch.factor(1.0, 0.15) / math.sqrt(0.15), rel=1e-9)
+    assert model.sigma_vt(1.0, 0.15, nmos=False) == pytest.approx(8e-3 / math.sqrt(0.15), rel=1e-9)
+    assert model.sigma_beta(2.0, 0.5) == pytest.approx(0.01, rel=1e-9)
+    assert model.sigma_beta(2.0, 0.5, nmos=False) == pytest.approx(0.005, rel=1e-9)
 
 
 def test_fingers_combine(model):
     # F belongs to the finger width, and n independent fingers divide the sigma by sqrt(n)
-    assert model.sigma_vt(1.1, 0.35, nf=2) == pytest.approx(model.sigma_vt(1.1, 0.35) / math.sqrt(2))
-    assert model.sigma_vt(1.1, 0.35, nf=2) != pytest.approx(model.sigma_vt(2.2, 0.35))
+    assert model.sigma_vt(1.1, 0.35, nf=2) == pytest.approx(model.sigma_vt(1.1, 0.35) / math.sqrt(2), rel=1e-9)
+    # F is 1.18 times higher at 1.1 um than at 2.2 um
+    assert model.sigma_vt(1.1, 0.35, nf=2) != pytest.approx(model.sigma_vt(2.2, 0.35), rel=0.1)
     assert model.sigma_beta(0.84, 0.15, nf=4, nmos=False) == pytest.approx(
-        model.sigma_beta(0.84, 0.15, nmos=False) / 2)
+        model.sigma_beta(0.84, 0.15, nmos=False) / 2, rel=1e-9)
 
 
 def test_design_device(model):
@@ -51,7 +52,7 @@ def test_design_device(model):
         assert sigma.vt == model.sigma_vt(device.w, device.l, device.nf, device.is_nmos)
         assert sigma.beta == model.sigma_beta(device.w, device.l, device.nf, device.is_nmos)
     assert model.device(design.Device("tail", design.NMOS, 1.0, 0.15, 2)).vt == pytest.approx(
-        5e-3 * mismatch.factor(1.0, 0.15) / math.sqrt(0.3))
+        5e-3 * mismatch.factor(1.0, 0.15) / math.sqrt(0.3), rel=1e-9)
 
 
 def test_size_limits(model):

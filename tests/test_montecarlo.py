@@ -60,7 +60,7 @@ def test_greatest_cpu_in_both_orders(order):
     corner = montecarlo.CornerResult("tt_1v62", samples, montecarlo.read_limits(["tt_1v62"])["tt_1v62"])
     assert corner.cpu.greatest == 4.7
     assert corner.cpu.least == 2.2
-    assert corner.cpu.mean == pytest.approx(10.0 / 3)
+    assert corner.cpu.mean == pytest.approx(10.0 / 3, rel=1e-12)
     assert (corner.offset.least, corner.offset.greatest) == (-4.0, 6.0)
 
 
@@ -200,7 +200,7 @@ def test_slope_by_hand():
     corner = corner_of(pairs)
     assert corner.slope == pytest.approx(1.12, rel=1e-12)
     assert corner.offset.sigma / corner.b2b.sigma == pytest.approx(1.12, rel=1e-12)
-    assert corner.b2b.mean == pytest.approx(0.6)
+    assert corner.b2b.mean == pytest.approx(0.6, rel=1e-12)
 
 
 def test_slope_of_the_states_not_swapped():

@@ -116,7 +116,7 @@ def test_self_loop_dropped_and_case_ignored():
     ("7e-3u", 7e-9), (".5p", 5e-13), ("12", 12.0), ("-2n", -2e-9),
 ])
 def test_values_with_suffixes(text, number):
-    assert pex.value(text) == pytest.approx(number, rel=1e-12)
+    assert pex.value(text) == pytest.approx(number, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1k5", "meg", "1..2", "1e", "", "2.8fF", "1e999"])
@@ -204,6 +204,26 @@ def test_refused(edit, supplies, message, tmp_path, capsys):
     assert captured.out == ""
     assert captured.err.startswith("parma: error: ") and message in captured.err
     assert sorted(path.name for path in tmp_path.iterdir()) == ([netlist.name] if edit else [])
+
+
+@pytest.mark.parametrize("resistor, supply", [
+    ("R1 VDD__a out 200", "VDD"), ("R1 out VDD__a 200", "VDD"),
+    ("R1 VSS__a VDD__b 200", "VSS"), ("R1 VDD__b VSS__a 200", "VDD"),
+])
+def test_resistor_leaving_a_supply_at_either_end(resistor, supply, tmp_path, capsys):
+    netlist = tmp_path / "pex_series.spice"
+    netlist.write_text(edited("R1 VDD__a VDD__b 200", resistor)(case("series")))
+    message = f"{netlist}: line 7: resistor R1 leaves the supply net {supply}: {resistor!r}"
+    out = tmp_path / "reduced.spice"
+    with pytest.raises(pex.PexError) as caught:
+        pex.write(netlist, out)
+    assert str(caught.value) == message
+
+    assert cli.main(["pex", "--netlist", str(netlist), "--out", str(out)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"parma: error: {message}\n"
+    assert not out.exists()
 
 
 def test_continuation_lines_read_as_one():

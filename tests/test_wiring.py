@@ -9,11 +9,16 @@ from parma.errors import ParmaError
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "wiring.spice"
 PIECES = CASES / "wiring_rc.spice"
+UNITS = CASES / "wiring_units.spice"
 CAPACITOR = re.compile(r"^(Cw\d+) (\S+) (\S+) ", re.MULTILINE)
 
 
 def swapped(text):
     return CAPACITOR.sub(r"\1 \3 \2 ", text)
+
+
+def femtofarads(farads):
+    return {key: value * 1e15 for key, value in farads.items()}
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
@@ -24,10 +29,9 @@ def test_totals_and_couplings_by_hand(order, tmp_path):
     result = wiring.wiring(wiring.capacitors(path))
 
     # qa: 1 + 0.2 to qb, 4 to VSS and 0.03 to s; the 7 fF from qa to itself is left out
-    assert result.totals["qa"] == pytest.approx(5.23e-15, rel=1e-9)
-    assert result.totals["qb"] == pytest.approx(6.2e-15, rel=1e-9)
-    assert result.totals["s"] == pytest.approx(0.638e-15, rel=1e-9)
-    assert result.couplings == pytest.approx({("qa", "qb"): 1.2e-15, ("qa", "s"): 3e-17, ("qb", "s"): 0.0})
+    assert femtofarads(result.totals) == pytest.approx({"qa": 5.23, "qb": 6.2, "s": 0.638}, abs=1e-9)
+    assert femtofarads(result.couplings) == pytest.approx({("qa", "qb"): 1.2, ("qa", "s"): 0.03, ("qb", "s"): 0.0},
+                                                          abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
@@ -39,17 +43,37 @@ def test_pieces_sum_to_their_net(order, tmp_path):
 
     # qa: 1 + 0.2 to qb, 4 to VSS, 0.03 to s and 0.5 to s2; 7 fF between two pieces of qa is left out
     result = wiring.wiring(found)
-    assert result.totals["qa"] == pytest.approx(5.73e-15, rel=1e-9)
-    assert result.totals["qb"] == pytest.approx(6.2e-15, rel=1e-9)
-    assert result.totals["s"] == pytest.approx(0.69e-15, rel=1e-9)
-    assert result.couplings == pytest.approx({("qa", "qb"): 1.2e-15, ("qa", "s"): 3e-17, ("qb", "s"): 0.0})
+    assert femtofarads(result.totals) == pytest.approx({"qa": 5.73, "qb": 6.2, "s": 0.69}, abs=1e-9)
+    assert femtofarads(result.couplings) == pytest.approx({("qa", "qb"): 1.2, ("qa", "s"): 0.03, ("qb", "s"): 0.0},
+                                                          abs=1e-9)
 
     # s2__x and sx belong to s2 and sx, never to s
     result = wiring.wiring(found, ["s", "sx", "s2"])
-    assert result.totals == pytest.approx({"s": 0.69e-15, "sx": 0.068e-15, "s2": 0.508e-15})
-    assert result.couplings == pytest.approx({("s", "sx"): 6e-17, ("s", "s2"): 0.0, ("sx", "s2"): 8e-18})
+    assert femtofarads(result.totals) == pytest.approx({"s": 0.69, "sx": 0.068, "s2": 0.508}, abs=1e-9)
+    assert femtofarads(result.couplings) == pytest.approx({("s", "sx"): 0.06, ("s", "s2"): 0.0, ("sx", "s2"): 0.008},
+                                                          abs=1e-9)
     with pytest.raises(ParmaError, match="no capacitor of the netlist ends on q$"):
         wiring.wiring(found, ["qa", "q"])
+
+
+def test_unit_letters_by_hand():
+    # one unit letter on each capacitor, summed by hand in the case
+    result = wiring.wiring(wiring.capacitors(UNITS))
+    assert femtofarads(result.totals) == pytest.approx({"qa": 6.5, "qb": 7.0, "s": 4.75}, abs=1e-9)
+    assert femtofarads(result.couplings) == pytest.approx({("qa", "qb"): 2.0, ("qa", "s"): 3.0, ("qb", "s"): 1.0},
+                                                          abs=1e-9)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("2e-9u", 2.0), ("2e-9U", 2.0), ("2e-9uF", 2.0), ("1.5e-3p", 1.5), ("4e-6n", 4.0), ("3e-12m", 3.0),
+    ("0.25f", 0.25), ("0.25ff", 0.25), ("5e-15", 5.0), (".5e-14", 5.0),
+])
+def test_one_value_with_a_unit(text, expected, tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(UNITS.read_text().replace("Cw0 qa qb 2e-9u", f"Cw0 qa qb {text}"))
+    found = wiring.capacitors(path)[0]
+    assert found.ends == ("qa", "qb")
+    assert found.farads * 1e15 == pytest.approx(expected, rel=1e-9)
 
 
 def test_net_of_a_piece():
