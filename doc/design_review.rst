@@ -8,9 +8,13 @@ simulation that shows it, where the part exists. The findings L1 to L5 come from
 the plan's second layout, the second stage of the optimiser and the rows known to be hard. The
 findings T1 to T4 come from a review of the third revision of the plan: R and C extraction, the
 read after idle and a narrower input finger. T5 to T7 are faults of the project's own measurement
-and checks that the same review found. The table gives, for each finding, the failing case, its severity, the fix and the test or run that
-covers it. Where the part that a finding concerns is not built yet, the last column names that
-part and the test that it must bring.
+and checks that the same review found. The findings U1 to U6 come from a review of the fourth
+revision of the plan (the third layout, the hand-over views and the datasheet), and U7 is a fault
+of the project's own tests found by a mutant draw at the same time. The findings M1 to M5 come
+from a review of the read-margin study and the energy bench. The table gives, for each finding,
+the failing case, its severity, the fix and the test or run that covers it. Where the part that
+a finding concerns is not built yet, the last column names that part and the test that it must
+bring.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +103,15 @@ part and the test that it must bring.
      - medium
      - EN is driven by two inverters on their own supply, and the charge of that supply is counted
        with that of VDD.
-     - ``tests/test_energy.py`` adds two tail fingers of 1.0/0.15 µm at tt_1v98. The charge of the
-       EN supply rises by 11.8 fJ against a hand figure of 12.4 fJ (3.15 fF of gate and overlap
-       capacitance times VDD²), which passes. The whole energy rises by 20.5 fJ, because the
-       wider tail also conducts together with the precharge devices at both edges of EN, so the
-       test that holds the whole rise to the hand figure within 35% fails and stays as a listed
-       miss.
+     - EN stays driven by the inverters, and since U6 the bench counts the charge that flows
+       into the EN pin, on the rising edge alone, in place of the inverters' supply, so an ideal
+       source could still not hide the EN load. ``tests/test_energy.py`` adds two tail fingers of
+       1.0/0.15 µm at tt_1v98 on the schematic. The pin's share rises by 10.96 fJ against a hand
+       figure of 12.36 fJ (3.15 fF of gate and overlap capacitance times VDD²), which passes
+       within 30%. The whole energy rises by 19.7 fJ, because the wider tail also conducts
+       together with the precharge devices at both edges of EN, so the test that holds the whole
+       rise to the hand figure within 30% fails and stays as a listed miss
+       (``parma:miss:wider_tail_energy``).
    * - R8
      - With a separate cell for every device, an all-minimum sizing takes about 57 µm² before
        routing and a realistic input pair about 79 µm², against a 60 µm² row.
@@ -224,7 +231,8 @@ part and the test that it must bring.
      - The energy and delay of both views on the cell page (``doc/sense_amp.rst``). On the R and C
        netlist of the second layout the sign-off run of ``make signoff`` on commit 2f25de4 gives
        +79.8 fJ at tt_1v98 against the +25 fJ target and +47% at ss_1v62 against +20%, so both
-       targets are missed. The first layout gave +101 fJ and +58% on ``delay_pos`` after idle.
+       targets are missed. On the energy bench of U6, ``signoff sim`` on commit 93637b9 gives
+       +79.6 fJ (299.3 fJ against 219.7 fJ). The first layout gave +101 fJ and +58% on ``delay_pos`` after idle.
        ``parma wiring`` gives the wiring of ``qa``, ``qb`` and ``s`` of an extracted netlist. On
        Magic's netlist of the same run it gives 6.62 fF and 6.76 fF on ``qa`` and ``qb``, 1.77 fF
        between them and 2.06 fF on ``s``, against targets of 3 fF, 0.8 fF and 2 fF, so these are
@@ -369,3 +377,183 @@ part and the test that it must bring.
      - Each of thirteen mutants, applied to a copy, fails at least one test of ``tests/``. The
        fourteenth, the font size of the corner titles of ``doc/montecarlo.png``, changes no
        figure and is a listed miss (``parma:miss:mutant_panel_title``).
+   * - U1
+     - The density target of the third layout was ``offset_10mv`` (two fingers of 1.5 µm,
+       input L 1.0 µm, latch L 0.4 µm). Its series W/L is about 2.1 a side against 12.75 on the
+       hand sizing, which itself keeps only 8% of delay margin at ss_1v62, and latch fingers of
+       2 × 2.04/0.25 µm already gave 414 ps on the first layout. Its latch weight was taken from
+       the hand sizing, whose two pairs have equal current factors. A probe on the schematic gave
+       495 ps at ss_1v62 for ``offset_10mv``, so a layout that fits it into 60 µm² says nothing of
+       the sizings that the optimiser can return.
+     - high
+     - The bound target is a sizing with a latch L of at most 0.2 µm whose offset sigma is at most
+       9.8 mV in 200 samples of the offset bench and whose delay at ss_1v62 is at most 333 ps,
+       both on the schematic. ``offset_10mv`` stays as a density case and is reported with its
+       delay. Four fingers of 2.25 µm at 0.2 µm gave 307 ps and 11.6 mV in 40 samples, where the
+       model gives 10.0 mV, so the bound case is measured and not predicted.
+     - Comes with the third layout. The bound case must be in ``tests/cases/``, with its offset and
+       delay measured on the schematic by runs named on the cell page. Neither the bound case nor
+       ``offset_10mv`` is in ``tests/cases/`` yet.
+   * - U2
+     - When the lower row of a group is the A and B exchange of the upper, each row holds a fingers
+       of A and b of B, and the centroids meet only when a equals b. A least-area search offered
+       one to eight fingers picks one finger for the latch PMOS pair, whose devices weigh 0.5 mV
+       to 1.1 mV for a 20 mV shift, and that pair is then not ABBA. A smaller latch NMOS pair also
+       needs a latch finger narrower than its input finger, which the plan did not draw.
+     - high
+     - Matched pairs take two, four, six or eight fingers, half in each row, and the optimiser's
+       variable is the count in each row. The step in diffusion width between an input finger and
+       its latch finger is drawn in both directions. The least-sizing target is
+       ``tests/cases/least_layout.toml``.
+     - Comes with the third layout, which must bring a case in ``tests/cases/`` for each direction
+       of the step and one of four fingers, each clean in DRC and LVS, and a test that the placer
+       refuses an odd count with one clear line. The second layout draws the input, latch NMOS
+       and latch PMOS pairs with two fingers a device only, and ``parma/layout/cell.py`` refuses
+       any other count, odd or even, with a ``LayoutError`` that names the device and its count.
+       ``tests/test_layout.py`` keeps one and four fingers as a strict expected failure
+       (``parma:miss:layout_finger_counts``), and its
+       ``test_input_and_latch_widths_must_agree`` holds the refusal of an input finger wider or
+       narrower than its latch finger. The bounds of ``tests/cases/least_layout.toml`` are under
+       R8.
+   * - U3
+     - The plan put widths on a 5 nm grid, and the generator refuses any W or L off its 10 nm grid
+       with an exception, which ends a SciPy run. Where a point can be drawn, a finite-difference
+       step of about 1.5e-8 µm moves no edge of a box counted in whole nanometres, so a gradient
+       method sees a zero gradient and stops at its starting point with success.
+     - high
+     - The optimiser works on the 10 nm grid. The placer gives the box as a continuous function of
+       the sizing, with a drawability margin that is negative where it cannot draw. The result is
+       rounded to the grid and confirmed with the exact box, and Optuna prunes a trial that the
+       placer refuses.
+     - Comes with the SciPy and Optuna stages of the optimiser (``parma:optimiser:scipy``,
+       ``parma:optimiser:optuna``), which must bring a unit test that walks the optimiser's whole
+       range through the placer's box, and one that holds the continuous box within one grid step
+       of the exact box at the hand sizing. Today ``parma/layout/geometry.py`` refuses a W or L
+       off the 10 nm grid with a ``LayoutError``, while ``parma/design.py`` reads a sizing on a
+       5 nm grid. ``parma area`` gives the exact box alone, and ``tests/test_layout.py`` holds it
+       equal to the drawn box for the hand sizing and ``tests/cases/least_layout.toml``.
+   * - U4
+     - In a clean clone ``build/`` is empty, and ``parma views`` runs before sign-off, so it has no
+       figures for the parameters of the Verilog view, and a check that cannot run fails. A
+       datasheet that names the commit of its runs can never equal a rebuilt one, and rebuilding
+       it would bring ``make mc`` (1,000 offset runs, about 83 core minutes) into CI.
+     - high
+     - ``parma datasheet`` runs outside CI and writes the figures that the views use to a
+       committed ``designs/NAME.figures.toml``, with a digest of the sizing, the schematic and the
+       generator's sources. The ``[[rebuilt]]`` entries hold the symbol, the LEF and the Verilog
+       view only, and the datasheet refuses figures whose digest differs from the committed one.
+     - Comes with the datasheet and the hand-over views (``parma:datasheet``,
+       ``parma:views:verilog``, ``parma:views:symbol``, ``sense_amp:lef``), which must bring a
+       unit test that builds the datasheet from a stored report, and one that refuses a report
+       whose digest differs. Today the one ``[[rebuilt]]`` entry of ``signoff/sense_amp.toml`` is
+       the schematic netlist.
+   * - U5
+     - On the hand sizing at tt_1v98 the offset after idle has a mean of several millivolts and a
+       sigma of 15.19 mV, so mean ± 3 sigma is not symmetric about zero. One symmetric
+       ``OFFSET_MV`` then drives OUT before a die at its bound has switched. The delay of 50 mV of
+       split, applied just beyond the bound, ignores that a die there regenerates from almost no
+       overdrive.
+     - medium
+     - The Verilog view takes ``OFFSET_LO_MV`` and ``OFFSET_HI_MV`` from mean ± 3 sigma of
+       ``make mc`` at the worst corner, and its delay beyond a bound from the measured curve of
+       delay against split at that overdrive. The outputs are X under 10 mV of overdrive.
+     - Comes with the behavioural Verilog view (``parma:views:verilog``), which must bring one
+       ngspice point on each side of each bound, with the offset applied as a source on one gate,
+       against the model.
+   * - U6
+     - The fix of R7 counted the whole supply of the two EN inverters, which also holds their own
+       switching, and that belongs to the timing chain. On the hand sizing's schematic at tt_1v98
+       the inverters' supply gave 39.1 fJ a cycle, of which the EN pin took 17.6 fJ, so about
+       21 fJ of the energy figure was not the amplifier's.
+     - medium
+     - The energy bench counts the charge from VDD and the charge into the EN pin, through a 0 V
+       source between the driver and the pin, over whole cycles and counting only current into
+       the pin. This is the clock term C_CK·VDD²·f of equations (3) to (5). The inverters' supply
+       is printed beside it as ``driver_fj`` and is not judged. The clock term of
+       ``parma.estimates`` is the gate capacitance on EN, charged once a decision.
+     - ``tests/test_energy.py`` on the hand sizing's schematic at tt_1v98: the pin's share is
+       17.56 fJ against 17.04 fJ worked out from the model cards' gate capacitance of the tail
+       and precharge devices (within 30%), the charge enters while EN is high (a source turned
+       round fails this), the figure is the share of VDD plus the pin's, and two more tail
+       fingers raise the pin's share within 30% of their hand figure (R7).
+       ``tests/test_estimates.py`` holds the estimate's clock term within 30% of the pin's share
+       (16.38 fJ against 17.56 fJ). ``signoff sim`` of the energy bench on commit 93637b9 gives
+       181.28 fJ and 299.29 fJ at tt_1v62 and tt_1v98 on the R and C netlist, against
+       195.71 fJ and 320.98 fJ on the earlier bench (commit 4414ee6).
+   * - U7
+     - A random draw of 40 single-site mutants of ``parma/`` (seed 20261226) left 18 alive on
+       commit 4414ee6, 12 of which change a figure, the drawn layout or a check. The commonest
+       cause was ``pytest.approx`` without a tolerance, which accepts any difference under 1e-12
+       absolute, so ``test_energy_by_hand`` accepted 97.2 fJ for a hand figure of 162 fJ. A
+       tolerance given as ``rel=`` alone keeps that absolute floor.
+     - medium
+     - Every ``approx`` on a value in SI units compares in the value's own unit (fF, fJ, µW, mV,
+       ps) or carries an absolute tolerance in it. Each of the 12 survivors has a test that
+       holds what it changes: the ring's contact cuts inside the ring's tap and metal, the box
+       before routing equal to the union of the placed shapes, every npc box over the gate
+       contacts it serves, the committed mismatch model fitted on the size table, sample sigmas
+       by hand, ``parma fit --workers 1``, the energy equations and the estimate's output
+       capacitance by hand, a netlist with every unit letter, the refusals of ``parma pex``
+       with the supply on either end, the refusal of the equation study on a 2% change of C,
+       and the bands of the agreement plot.
+     - Each of the 12 mutants, applied by hand to a copy, fails at least one test of
+       ``tests/`` (see the closing run below). The six mutants that changed no output for the
+       sizings of the project have no test.
+   * - M1
+     - A column of one port cannot show the coupling between the ports. In a stand-in column of
+       16 rows, with 0.45 fF to ground and 0.3 fF to the other port's neighbouring line in each
+       row, a write on the other port pulled the reference line down by 0.53 V. Without the
+       coupling capacitors the write mode differed from a one-port read by under 10 mV.
+     - high
+     - The column of the margin study holds the pairs of both ports with their precharge, write
+       drivers and amplifiers. It has a capacitor between each pair of adjacent tracks and one to
+       the outer line of the neighbouring column, derived once from the kit's metal 2 sidewall
+       capacitance at the pessimistic spacing until the cell is drawn.
+     - Comes with the read-margin study and its two-port column, which must bring the study's
+       fixture and its write mode, held against a one-port read. The 8T cell is not built yet
+       (``parma:dp_cell``).
+   * - M2
+     - The split was taken at one instant, and the timing and data of the other port were not
+       stated. A write edge, or the other port's EN and its kickback, that arrives while this port
+       regenerates is then never seen.
+     - high
+     - The other port follows the schedule of the pattern bench, for both stored values and both
+       data values. The split is taken as its least value from the rising edge of EN to the
+       decision time of the delay bench.
+     - Comes with the read-margin study, whose table must give one line for each mode, value and
+       corner. The schedule that it follows comes with the pattern bench
+       (``sense_amp:spec:pattern_errors``).
+   * - M3
+     - Nothing checked the result of the study, and its cost was not budgeted. One 1.8 ns
+       transient of the stand-in column took 0.9 s of a core, so twelve cases a corner at 40
+       samples come to 45 to 65 core minutes, against 9.5 minutes left in the CI table. A page
+       run outside CI goes stale when the sizing or the timing of the pattern changes.
+     - high
+     - The study runs outside CI with at least 40 samples and the guard band of R10. It writes the
+       least time of each corner to the figures file of U4, under a digest that covers the sizing,
+       the fixture and the timing of the pattern. A unit test fails when the pattern's time from
+       word line to EN is below the least time plus the stated margin.
+     - Comes with the read-margin study and the figures file (``parma:datasheet``), which must
+       bring that unit test and the refusal of a stale digest.
+   * - M4
+     - A weak sample read by both ports at once lifts its low storage node past the trip point of
+       the other inverter, and its collapsed split would stand as one point in the tail of the
+       distribution, so a flipped cell is folded into a sigma. The case was reasoned, with nothing
+       simulated.
+     - medium
+     - Every sample checks its stored value after the read, and a flip fails the study with the
+       sample and the corner named.
+     - Comes with the read-margin study and the 8T cell (``parma:dp_cell``), which must bring a
+       planted sample in ``tests/`` whose cell is sized to flip, and which the study must refuse.
+   * - M5
+     - The plan's energy figures (241 fJ on the schematic, the 9 fJ left for wiring, the +25 fJ
+       layout target, the products of energy and sigma) were measured on the bench that counted
+       the inverters' whole supply.
+     - medium
+     - The 0 V source sits at the cell's EN pin, and the plan's energy figures are measured again
+       on the new bench before the energy row is judged.
+     - ``signoff sim`` on commit 93637b9 gives 219.67 fJ at tt_1v98 on the schematic (241.21 fJ
+       on the earlier bench) and a rise of 79.62 fJ on the R and C netlist against the +25 fJ
+       target, which is missed (``doc/sense_amp.rst``). The products of energy and sigma of the
+       plan's probes were not measured again. They come with the optimiser's Pareto front, which
+       reads the energy bench.

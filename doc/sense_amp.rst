@@ -240,7 +240,8 @@ on commit d0f76e9 for the wiring and the weights.
      - at most 2 fF
    * - energy at tt_1v98, extracted less schematic
      - +101 fJ
-     - +79.8 fJ (321.0 against 241.2)
+     - +79.6 fJ (299.3 against 219.7); +79.8 fJ (321.0 against 241.2) on the bench that counted the
+       EN inverters' supply
      - at most +25 fJ
    * - ``delay_pos`` after idle at ss_1v62, extracted against schematic
      - +58%
@@ -424,10 +425,9 @@ Testbenches
 Every bench is run by ``signoff`` on the extracted netlist, at the corners of its rows. The
 supplies, the EN driver and the output loads are written once, in ``benches/fixture.sp``, which
 every bench includes and ``parma.estimates`` reads. Each output drives 10 fF. EN comes from two
-inverters on their own supply, as from the array's timing chain, and their charge is counted in
-the energy, because an ideal source on EN would give back on the falling edge the charge it drew
-on the rising edge. The inverters are driven by a pulse with 50 ps edges. This driver stays until
-the timing chain of the 8x8 array gives the edge that the amplifier sees.
+inverters on their own supply, as from the array's timing chain, through a 0 V source at the
+cell's EN pin. The inverters are driven by a pulse with 50 ps edges. This driver stays until the
+timing chain of the 8x8 array gives the edge that the amplifier sees.
 
 The common source and the drains of the input pair are never precharged. At rest, with EN low,
 they charge through the input and latch NMOS devices to their DC values. A decision pulls them
@@ -462,9 +462,12 @@ Every bench that decides at a split runs both reads and prints a figure for each
        ``en_rise_ps``, ``en_fall_ps``
    * - ``energy``
      - EN at 100 MHz, with a split of 50 mV that changes sign in every cycle while EN is low. The
-       charge drawn from VDD and from the supply of the EN inverters over eight whole cycles,
-       after a first cycle that settles the latch, is multiplied by VDD and divided by eight.
-     - ``energy_fj``
+       charge drawn from VDD and the charge that flows into the EN pin, both over eight whole
+       cycles from one rising edge of the driver's input to the next, after a first cycle that
+       settles the latch, are multiplied by VDD and divided by eight. Only current into the pin
+       is counted. The supply of the EN inverters is printed beside it and is not judged.
+     - ``energy_fj``, ``pin_fj`` (the share of the EN pin), ``driver_fj`` (the whole supply of the
+       EN inverters)
    * - ``balance``
      - BLB at VDD − 25 mV and BL above it by a split, with mismatch off. The trip point is bisected
        between −40 mV and +40 mV to 0.1 mV for the read after idle and then for the back-to-back
@@ -475,6 +478,22 @@ A figure printed twice is judged by sign-off at both values, so each delay row a
 ``balance`` row hold the worse of the two reads. The offset rows take one figure a sample and hold
 the read after idle, which gave the larger sigma (see the results). The energy row is defined at
 100 MHz, which is back to back.
+
+The energy bench adds to the charge from VDD the clock term C_CK·VDD²·f of equations (3) to (5),
+as the charge that flows into the EN pin. The inverters' own switching belongs to the timing
+chain and is left out. The charge that leaves the pin on the falling edge flows to VSS through
+the driver and draws from no supply, so only current into the pin is counted. An ideal source on
+EN, which would give back on the falling edge what it gave on the rising one, therefore could not
+hide the EN load (design review R7). ``tests/test_energy.py`` holds the pin's share on the hand
+sizing's schematic at tt_1v98 within 30% of the gate capacitance of the tail and precharge devices
+worked out from the kit's model cards, which gives 17.56 fJ against 17.04 fJ by hand. It also
+holds that the charge enters while EN is high, and that two more tail fingers raise the pin's
+share by their hand figure within 30% (10.96 fJ against 12.36 fJ). These figures were read from
+the ngspice logs of that test on commit 93637b9. The estimate of ``parma.estimates`` counts the
+clock term as the gate capacitance on EN in the state where each device conducts, charged once a
+decision. At tt_1v98 that is 4.18 fF and 16.38 fJ (``parma.estimates.estimate`` of the hand
+sizing on commit 93637b9) against the bench's 17.56 fJ, and ``tests/test_estimates.py`` holds the
+two within 30%.
 
 .. list-table:: EN timing of the benches
    :header-rows: 1
@@ -688,65 +707,76 @@ Each sizing of this table is a copy of ``designs/sense_amp.toml`` with the tail 
 the first layout generator on commit 91290ab and extracted by ``signoff extract`` with R and C. Its
 delay and energy benches, as they were on that commit, were run through ``parma.sim`` with KLU and
 mismatch off. The delay bench of that commit took ``delay_pos`` after idle and ``delay_neg`` back
-to back. Every sizing kept the box of 6.39 µm by 19.04 µm, except the single 0.42 µm finger
+to back, and its energy bench counted the whole supply of the EN inverters. Every sizing kept the box of 6.39 µm by 19.04 µm, except the single 0.42 µm finger
 (6.39 µm by 18.58 µm). Two fingers of 1.2 µm bought 11.2 ps for 5.9 fJ.
 
-.. list-table:: Energy (fJ) and balance (mV)
+.. list-table:: Energy (fJ)
    :header-rows: 1
 
    * - Corner
      - ``energy`` schematic
-     - ``energy`` C
      - ``energy`` R and C
+     - EN pin's share, schematic
+     - EN pin's share, R and C
+     - EN driver's supply, R and C (not judged)
+   * - ``tt_1v62``
+     - 132.07
+     - 181.28
+     - 11.04
+     - 16.60
+     - 31.01
+   * - ``tt_1v98``
+     - 219.67
+     - 299.29
+     - 17.56
+     - 25.79
+     - 47.45
+
+The energy figures are from ``signoff sim signoff/sense_amp.toml energy`` on commit 93637b9, on
+the netlist of ``make pex``, and with ``--schematic`` for the schematic. The row is held at the
+typical corners only. The energy at tt_1v98 is over its row at 299.29 fJ, which is 79.62 fJ more
+than the schematic's 219.67 fJ. The wiring of EN takes 8.23 fJ of that rise, as the pin's share
+grows from 17.56 fJ to 25.79 fJ. The bench before commit 93637b9 counted the whole supply of the
+EN inverters instead of the charge into the pin, and gave 146.36 fJ and 241.21 fJ on the
+schematic and 195.71 fJ and 320.98 fJ on the R and C netlist at tt_1v62 and tt_1v98 in the same
+runs on commit 4414ee6. The charge from VDD is the same in both benches to four digits, so the
+difference is the inverters' own switching, 21.69 fJ at tt_1v98 on the R and C netlist.
+
+.. list-table:: Balance (mV)
+   :header-rows: 1
+
+   * - Corner
      - ``balance`` R and C, after idle
      - ``balance`` R and C, back to back
    * - ``tt_1v62``
-     - 146.4
-     - not run
-     - 195.7
      - +1.37
      - −0.90
    * - ``tt_1v98``
-     - 241.2
-     - not run
-     - 321.0
      - +1.52
      - −0.43
    * - ``ss_1v62``
-     - not held
-     - not held
-     - not held
      - +1.37
      - −1.99
    * - ``ss_1v98``
-     - not held
-     - not held
-     - not held
      - +1.52
      - −0.90
    * - ``ff_1v62``
-     - not held
-     - not held
-     - not held
      - +1.37
      - −0.43
    * - ``ff_1v98``
-     - not held
-     - not held
-     - not held
      - +1.45
      - −0.20
 
-The energy at tt_1v98 is over its row at 321.0 fJ, which is 79.8 fJ more than the schematic's
-241.2 fJ. The cell is 96.07 µm² (5.72 µm by 16.80 µm) against a row of 60 µm². The energy and the
+The cell is 96.07 µm² (5.72 µm by 16.80 µm) against a row of 60 µm². The energy and the
 area stand on ``signoff/pending``. DRC in the kit's KLayout deck and in Magic, LVS and the
-extraction pass in the same sign-off run. That run also catches the faults ``outputs_shorted`` (by
-LVS), ``guard_ring_removed`` (by ``make check-ring``) and ``tail_minimum`` (on the ``delay_pos``
-row), and its verdict is SIGNOFF OPEN. ``parma area`` on commit 2f25de4 gives the same box, and
-57.97 µm² (5.42 µm by 10.70 µm) for ``tests/cases/least_layout.toml``, which has every device at
-0.42/0.15 µm and two fingers for each of the six matched devices. The first layout gave 206.8 fJ
-and 342.6 fJ at tt_1v62 and tt_1v98 and 121.7 µm² in the sign-off run of ``.ci/run`` on commit
-a19c232.
+extraction pass in the sign-off run of commit 2f25de4, which gives the balance above. That run
+also catches the faults ``outputs_shorted`` (by LVS), ``guard_ring_removed`` (by
+``make check-ring``) and ``tail_minimum`` (on the ``delay_pos`` row), and its verdict is SIGNOFF
+OPEN. ``parma area`` on commit 2f25de4 gives the same box, and 57.97 µm² (5.42 µm by 10.70 µm) for
+``tests/cases/least_layout.toml``, which has every device at 0.42/0.15 µm and two fingers for each
+of the six matched devices. The first layout gave 206.8 fJ and 342.6 fJ at tt_1v62 and tt_1v98, on
+the bench that counted the EN inverters' supply, and 121.7 µm² in the sign-off run of ``.ci/run``
+on commit a19c232.
 
 The nominal trip point lies within +1.37 mV to +1.52 mV after idle and −1.99 mV to −0.20 mV back
 to back, which the ``balance`` row holds, and the schematic's lies within −0.12 mV to +0.04 mV in
