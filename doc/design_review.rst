@@ -496,9 +496,9 @@ bring.
        capacitance by hand, a netlist with every unit letter, the refusals of ``parma pex``
        with the supply on either end, the refusal of the equation study on a 2% change of C,
        and the bands of the agreement plot.
-     - Each of the 12 mutants, applied by hand to a copy, fails at least one test of
-       ``tests/`` (see the closing run below). The six mutants that changed no output for the
-       sizings of the project have no test.
+     - Each of the 12 mutants, applied by hand to a copy of commit 013b8d1, fails at least one
+       test of ``tests/`` (the whole suite, stopped at its first failure). The six mutants that
+       changed no output for the sizings of the project have no test.
    * - M1
      - A column of one port cannot show the coupling between the ports. In a stand-in column of
        16 rows, with 0.45 fF to ground and 0.3 fF to the other port's neighbouring line in each
