@@ -487,8 +487,9 @@ bring.
        absolute, so ``test_energy_by_hand`` accepted 97.2 fJ for a hand figure of 162 fJ. A
        tolerance given as ``rel=`` alone keeps that absolute floor.
      - medium
-     - Every ``approx`` on a value in SI units compares in the value's own unit (fF, fJ, µW, mV,
-       ps) or carries an absolute tolerance in it. Each of the 12 survivors has a test that
+     - Every ``approx`` carries a tolerance chosen for its check. A value under 1e-9 of its unit
+       (farads, joules, seconds, watts) is compared in fF, fJ, ps or µW, or with an absolute
+       tolerance in its unit, so that the floor of 1e-12 does not decide. Each of the 12 survivors has a test that
        holds what it changes: the ring's contact cuts inside the ring's tap and metal, the box
        before routing equal to the union of the placed shapes, every npc box over the gate
        contacts it serves, the committed mismatch model fitted on the size table, sample sigmas

@@ -96,7 +96,7 @@ def test_delay_by_hand():
     # = 10 ps * ln(5.692) = 17.39 ps
     delay = equations.delay(c_load=10e-15, vt_p=-0.5, i_tail=1e-4, gm_eff=1e-3, vdd=1.8, dv_in=0.05,
                             beta_input=1e-3)
-    assert delay == pytest.approx(117.39e-12, rel=1e-3)
+    assert delay * 1e12 == pytest.approx(117.39, rel=1e-3)
 
 
 def test_delay_refuses_an_input_past_its_range():

@@ -27,7 +27,7 @@ def test_square_law_recovered():
     currents = beta / 2 * (gates - vt) ** 2
     fitted_vt, fitted_beta = fit.square_law(gates, currents)
     assert fitted_vt == pytest.approx(vt[:, 0], abs=1e-9)
-    assert fitted_beta == pytest.approx(beta[:, 0], rel=1e-9)
+    assert fitted_beta * 1e6 == pytest.approx(beta[:, 0] * 1e6, rel=1e-9)
 
 
 def test_square_law_refuses_bad_curves():
