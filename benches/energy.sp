@@ -11,7 +11,11 @@ Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 Vbl bl 0 pulse({vdd} {vdd-0.05} 8.5n 100p 100p 9.9n 20n)
 Vblb blb 0 pulse({vdd-0.05} {vdd} 8.5n 100p 100p 9.9n 20n)
 
-Xdut bl blb en out outb vdd vss sense_amp
+* the 0 V source between the driver and the cell's EN pin takes the pin's charge. The other
+* benches leave it out: in the offset bench at reltol = 3e-5 it took five times the Newton
+* iterations for the same trip point.
+Ven en en_pin 0
+Xdut bl blb en_pin out outb vdd vss sense_amp
 
 .control
 tran 5p 91n
