@@ -231,7 +231,7 @@ bring.
      - The energy and delay of both views on the cell page (``doc/sense_amp.rst``). On the R and C
        netlist of the second layout the sign-off run of ``make signoff`` on commit 2f25de4 gives
        +79.8 fJ at tt_1v98 against the +25 fJ target and +47% at ss_1v62 against +20%, so both
-       targets are missed. On the energy bench of U6, ``signoff sim`` on commit 93637b9 gives
+       targets are missed. On the energy bench of U6, ``signoff sim`` on commit a2d869b gives
        +79.6 fJ (299.3 fJ against 219.7 fJ). The first layout gave +101 fJ and +58% on ``delay_pos`` after idle.
        ``parma wiring`` gives the wiring of ``qa``, ``qb`` and ``s`` of an extracted netlist. On
        Magic's netlist of the same run it gives 6.62 fF and 6.76 fF on ``qa`` and ``qb``, 1.77 fF
@@ -477,7 +477,7 @@ bring.
        round fails this), the figure is the share of VDD plus the pin's, and two more tail
        fingers raise the pin's share within 30% of their hand figure (R7).
        ``tests/test_estimates.py`` holds the estimate's clock term within 30% of the pin's share
-       (16.38 fJ against 17.56 fJ). ``signoff sim`` of the energy bench on commit 93637b9 gives
+       (16.38 fJ against 17.56 fJ). ``signoff sim`` of the energy bench on commit a2d869b gives
        181.28 fJ and 299.29 fJ at tt_1v62 and tt_1v98 on the R and C netlist, against
        195.71 fJ and 320.98 fJ on the earlier bench (commit 4414ee6).
    * - U7
@@ -553,7 +553,7 @@ bring.
      - medium
      - The 0 V source sits at the cell's EN pin, and the plan's energy figures are measured again
        on the new bench before the energy row is judged.
-     - ``signoff sim`` on commit 93637b9 gives 219.67 fJ at tt_1v98 on the schematic (241.21 fJ
+     - ``signoff sim`` on commit a2d869b gives 219.67 fJ at tt_1v98 on the schematic (241.21 fJ
        on the earlier bench) and a rise of 79.62 fJ on the R and C netlist against the +25 fJ
        target, which is missed (``doc/sense_amp.rst``). The products of energy and sigma of the
        plan's probes were not measured again. They come with the optimiser's Pareto front, which

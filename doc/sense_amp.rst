@@ -425,8 +425,8 @@ Testbenches
 Every bench is run by ``signoff`` on the extracted netlist, at the corners of its rows. The
 supplies, the EN driver and the output loads are written once, in ``benches/fixture.sp``, which
 every bench includes and ``parma.estimates`` reads. Each output drives 10 fF. EN comes from two
-inverters on their own supply, as from the array's timing chain, through a 0 V source at the
-cell's EN pin. The inverters are driven by a pulse with 50 ps edges. This driver stays until the
+inverters on their own supply, as from the array's timing chain. The inverters are driven by a
+pulse with 50 ps edges. This driver stays until the
 timing chain of the 8x8 array gives the edge that the amplifier sees.
 
 The common source and the drains of the input pair are never precharged. At rest, with EN low,
@@ -484,15 +484,19 @@ as the charge that flows into the EN pin. The inverters' own switching belongs t
 chain and is left out. The charge that leaves the pin on the falling edge flows to VSS through
 the driver and draws from no supply, so only current into the pin is counted. An ideal source on
 EN, which would give back on the falling edge what it gave on the rising one, therefore could not
-hide the EN load (design review R7). ``tests/test_energy.py`` holds the pin's share on the hand
+hide the EN load (design review R7). The pin's charge is taken through a 0 V source between the
+driver and the pin, in the energy bench alone. In the offset bench the same source took
+101,598 transient Newton iterations against 17,804 for one run (seed 3, tt_1v98, R and C netlist
+of the sign-off run of ``.ci/run`` on commit dce17c8, ngspice's ``rusage``), and 11.0 s of
+analysis against 2.0 s, for the same trip point. ``tests/test_energy.py`` holds the pin's share on the hand
 sizing's schematic at tt_1v98 within 30% of the gate capacitance of the tail and precharge devices
 worked out from the kit's model cards, which gives 17.56 fJ against 17.04 fJ by hand. It also
 holds that the charge enters while EN is high, and that two more tail fingers raise the pin's
 share by their hand figure within 30% (10.96 fJ against 12.36 fJ). These figures were read from
-the ngspice logs of that test on commit 93637b9. The estimate of ``parma.estimates`` counts the
+the ngspice logs of that test on commit a2d869b. The estimate of ``parma.estimates`` counts the
 clock term as the gate capacitance on EN in the state where each device conducts, charged once a
 decision. At tt_1v98 that is 4.18 fF and 16.38 fJ (``parma.estimates.estimate`` of the hand
-sizing on commit 93637b9) against the bench's 17.56 fJ, and ``tests/test_estimates.py`` holds the
+sizing on commit a2d869b) against the bench's 17.56 fJ, and ``tests/test_estimates.py`` holds the
 two within 30%.
 
 .. list-table:: EN timing of the benches
@@ -732,7 +736,7 @@ to back, and its energy bench counted the whole supply of the EN inverters. Ever
      - 25.79
      - 47.45
 
-The energy figures are from ``signoff sim signoff/sense_amp.toml energy`` on commit 93637b9, on
+The energy figures are from ``signoff sim signoff/sense_amp.toml energy`` on commit a2d869b, on
 the netlist of ``make pex``, and with ``--schematic`` for the schematic. The row is held at the
 typical corners only. The energy at tt_1v98 is over its row at 299.29 fJ, which is 79.62 fJ more
 than the schematic's 219.67 fJ. The wiring of EN takes 8.23 fJ of that rise, as the pin's share
