@@ -376,7 +376,8 @@ bring.
        lies inside the axes.
      - Each of thirteen mutants, applied to a copy, fails at least one test of ``tests/``. The
        fourteenth, the font size of the corner titles of ``doc/montecarlo.png``, changes no
-       figure and is a listed miss (``parma:miss:mutant_panel_title``).
+       figure, limit or table of the page and has no test, because a test would hold only the
+       look of the PNG.
    * - U1
      - The density target of the third layout was ``offset_10mv`` (two fingers of 1.5 µm,
        input L 1.0 µm, latch L 0.4 µm). Its series W/L is about 2.1 a side against 12.75 on the

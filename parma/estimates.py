@@ -105,7 +105,7 @@ def _alterations(vdd):
 def bench(cells, corner, path=FIXTURE):
     """The deck that takes the four operating points of the estimate in one ngspice run."""
     drive, _ = fixture(path)
-    everything = devices(cells, "xdut.") + devices(drive)
+    cell = devices(cells, "xdut.")
     stimulus = STIMULUS.format(common_mode=f"{corner.vdd - SPLIT / 2:g}", open=f"{OPEN_OHM:g}")
     lines = ["* estimate: operating points of the latch for the delay and energy equations", "",
              drive, stimulus, ".control"]
@@ -115,7 +115,7 @@ def bench(cells, corner, path=FIXTURE):
         for node in ("qa", "qb"):
             names.append(node_vector(state, node))
             lines.append(f"let {names[-1]} = v(xdut.{node})")
-        for index, device in enumerate(everything):
+        for index, device in enumerate(cell):
             for parameter in PARAMETERS:
                 names.append(vector(state, index, parameter))
                 lines.append(f"let {names[-1]} = @{device.path}[{parameter}]")
@@ -196,9 +196,9 @@ class Estimate:
 
 
 class _Points:
-    def __init__(self, figures, cell, driver):
+    def __init__(self, figures, cell):
         self.figures = figures
-        self.index = {device.path: index for index, device in enumerate(cell + driver)}
+        self.index = {device.path: index for index, device in enumerate(cell)}
 
     def value(self, state, device, parameter):
         name = vector(state, self.index[device.path], parameter)
@@ -257,10 +257,9 @@ def _check_states(points, vdd):
 
 def extract(figures, cells, corner, path=FIXTURE):
     """The estimate from the printed figures of `bench(cells, corner, path)`."""
-    drive, load = fixture(path)
+    _, load = fixture(path)
     cell = devices(cells, "xdut.")
-    driver = devices(drive)
-    points = _Points(figures, cell, driver)
+    points = _Points(figures, cell)
     _check_states(points, corner.vdd)
 
     tail = _named(cell, "tail")

@@ -132,6 +132,22 @@ def test_bench_energy_by_hand(sizing):
     assert estimate.clock_energy * 1e15 == pytest.approx(16 * 1.98 ** 2, rel=1e-9)
 
 
+def test_clock_capacitance_in_the_conducting_state(sizing):
+    # gate terms of 5 fF on the tail when decided and 3 fF on the precharge devices when precharged, 1 fF
+    # elsewhere: 2 x 4 x 5 + 2 x 4 x 3 = 64 fF, where the mean of the two states gives 40 fF and the
+    # states exchanged 16 fF
+    cells = netlist.render(sizing)
+    figures = synthetic(cells)
+    chosen = {"Xtail_": "decided", "Xprecharge_": "precharged"}
+    for index, device in enumerate(estimates.devices(cells, "xdut.")):
+        for prefix, state in chosen.items():
+            if device.name.startswith(prefix):
+                for parameter in estimates.TERMINALS["gate"]:
+                    figures[estimates.vector(state, index, parameter)] = (5e-15 if prefix == "Xtail_" else 3e-15,)
+    estimate = estimates.extract(figures, cells, CORNER)
+    assert estimate.c_clock * 1e15 == pytest.approx(64, rel=1e-9)
+
+
 def test_missing_vector(sizing):
     cells = netlist.render(sizing)
     figures = synthetic(cells)
