@@ -11,7 +11,8 @@ read after idle and a narrower input finger. T5 to T7 are faults of the project'
 and checks that the same review found. The findings U1 to U6 come from a review of the fourth
 revision of the plan (the third layout, the hand-over views and the datasheet), and U7 is a fault
 of the project's own tests found by a mutant draw at the same time. The findings M1 to M5 come
-from a review of the read-margin study and the energy bench. The table gives, for each finding,
+from a review of the read-margin study and the energy bench. The findings E1 to E3 come from
+the three attempts of the equation study at its agreement target. The table gives, for each finding,
 the failing case, its severity, the fix and the test or run that covers it. Where the part that
 a finding concerns is not built yet, the last column names that part and the test that it must
 bring.
@@ -82,7 +83,8 @@ bring.
      - ``tests/test_agreement.py`` runs ``parma agreement`` on ``tests/cases/all_minimum.toml``
        (every device at 0.42/0.15 µm) at tt_1v62. Every point decides with no ngspice error, and
        every pair is printed. The same file shows that the current source adds exactly 4% of a
-       finger's current at DC, on an NMOS and a PMOS finger.
+       finger's current at DC, on an NMOS and a PMOS finger. In a transient the source also adds
+       4% of the current that charges the drain's capacitances (E1).
    * - R6
      - When the input pair and the latch NMOS pair have the same W/L, the 8% perturbation is the
        same on both, and exchanging them in the offset code changes no prediction. The present hand
@@ -92,10 +94,13 @@ bring.
        current factor of the latch pair, with equation (17) checked by hand at one point.
      - ``tests/cases/reference_latch.toml`` is in every run of the study, with an input pair of
        about four times the current factor of its latch NMOS pair (see ``doc/agreement.rst``), and
-       ``tests/test_equations.py`` checks equation (17) at one of its points by hand. With
-       ``tests/faults/beta_swap.patch`` applied to a copy, three cases of that file fail. The
-       study itself cannot catch the patch, because it already exits 1 on the clean reference
-       sizing (below its 80% target), so the fault is a listed miss on ``signoff/pending``.
+       ``tests/test_equations.py`` checks equation (17) at one of its points by hand. The study
+       is judged on attempt 3 (E3), which meets its target on both sizings, so the fault
+       ``beta_swap`` of ``signoff/sense_amp.toml`` runs ``make agreement`` on a copy with
+       ``tests/faults/beta_swap.patch``, which exchanges the two pairs' current-factor terms of
+       attempt 3. On that copy the reference sizing falls to 39 of 60 points (65%) and the
+       study exits 1, while the hand sizing keeps 50 of 60; run by hand on the working tree
+       before the commit of issue 17.
    * - R7
      - An ideal source on EN takes back on the falling edge the charge it gave on the rising edge,
        so the energy bench lost the EN load. A 2 µm tail and the precharge gates put about 5 fF on
@@ -559,3 +564,46 @@ bring.
        target, which is missed (``doc/sense_amp.rst``). The products of energy and sigma of the
        plan's probes were not measured again. They come with the optimiser's Pareto front, which
        reads the energy bench.
+   * - E1
+     - The current source of R5 senses the current into the drain terminal. In a transient that
+       current also charges the drain's capacitances, so the source adds 4% of that charging
+       current as well as 4% of the channel current. The precharge devices are off while the latch
+       decides, so on them it adds almost nothing else: the node equations with a share of the
+       channel current alone put the precharge pair's term at 0.01 to 0.04 of its simulation, and
+       the input pair's at 1.36 to 1.94.
+     - medium
+     - The study keeps the reference of R5, as issue 17 asks, and its attempt 3 takes the share of
+       the drain terminal current, as the bench applies it; attempt 2 takes the channel current
+       alone and stays on the page beside it. The kit's mismatch varies only the threshold, so no
+       sign-off row depends on the current-factor terms. A reference that changes the channel
+       current alone is not built; it is left for a later issue.
+     - ``doc/agreement.rst`` (attempts 2 and 3, the run named there). ``tests/test_linear.py``
+       checks both forms of the share against hand figures on a ramp.
+   * - E2
+     - ngspice gives no intrinsic capacitances at the operating point, the first time point of a
+       transient. The linearised node equations then start with charges that jump at the first
+       step. On the reference sizing this put the latch-threshold term 32% to 38% under its
+       simulation at 10 of its 12 points.
+     - high
+     - The capacitances of the second time point, which starts from the same state, stand in for
+       those of the first.
+     - ``tests/test_linear.py`` holds the first time point's capacitances equal to the second's.
+       The deviation of qa − qb that a 3 mV latch-threshold step leaves on the reference sizing
+       (tt_1v98, common mode 1.48 V) was compared with two ngspice transients, with and without
+       the step: after the fix it followed ngspice within 0.12 mV up to 200 ps and within 8% at
+       250 ps, where before it was 0.5 mV off at 50 ps, before EN rose. This comparison was run
+       by hand and is not kept as a test. After the fix the term lies at 0.77 to 1.19 of its
+       simulation on the reference sizing.
+   * - E3
+     - Equation (17) gives the latch NMOS threshold a weight of 1 at every common mode and
+       equation (16) put into equation (8) gives it 0, where ngspice gives 0.32 to 2.40 on the
+       hand sizing and 0.62 to 7.88 on the reference sizing. The prediction that the optimiser is
+       to use then misses most latch-pair and load points (60% and 40% of the points within 30%).
+     - high
+     - Three attempts, recorded in ``doc/agreement.rst``: a series stack held at t_m (25% and
+       28%), the node equations of every device linearised along the nominal transient with
+       the current factor as a share of the channel current (70% and 60%), and the same with the
+       share of the drain terminal current (100% and 100%). The study and the optimiser use
+       attempt 3, and the paper's equation (17) stays on the page beside it.
+     - ``make agreement`` and the equation study of every CI run; ``tests/test_agreement.py``
+       and ``tests/test_linear.py``.

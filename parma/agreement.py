@@ -1,13 +1,14 @@
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import jinja2
 import numpy as np
 from spicelib import RawRead
 
 from parma import design as design_module
-from parma import equations, netlist, report, sim
+from parma import equations, linear, netlist, report, sim
 from parma import workers as workers_module
 from parma.bisection import Bisection
 from parma.errors import ParmaError, SimError
@@ -33,6 +34,11 @@ STOP_S = 1.2e-9
 LONG_STOP_S = 4e-9
 MAX_STEP_S = 5e-12
 TRIP = Bisection("agreement", RANGE_V, STEPS, (STOP_S, LONG_STOP_S), MAX_STEP_S)
+
+# the bench drives OUT and OUTB into 10 fF each
+OUTPUT_LOAD_F = 10e-15
+# the nets that the bench holds with sources
+FIXED = ("BL", "BLB", "EN", "VDD", "VSS")
 
 PAIRS = ("input", "latch_n", "latch_p", "precharge")
 DEVICE = {"input": "input_{}", "latch_n": "latch_n{}", "latch_p": "latch_p{}", "precharge": "precharge_{}"}
@@ -65,6 +71,45 @@ TERMS = (
     Term("precharge_beta", "precharge", "beta", False),
     Term("precharge_vt", "precharge", "vt", False),
 )
+
+
+
+@dataclass(frozen=True)
+class Attempt:
+    """One form of the prediction. number is its place among the study's attempts, 0 for the
+    paper's own forms."""
+    name: str
+    number: int
+    change: str
+    reason: str
+
+
+ATTEMPTS = (
+    Attempt("printed", 0, "equation (17) as printed, with the input-pair threshold of equation (8)",
+            "the paper's prediction"),
+    Attempt("full", 0, "equation (16) put into equation (8) without the first-order step",
+            "the paper's two equations before they are simplified; the latch-pair threshold cancels"),
+    Attempt("stack", 1, "series stack: the input finger and the latch NMOS finger above it, "
+            "linearised at t_m (gm, gds, gmbs of BSIM4)",
+            "an input device in the triode region under a latch NMOS device forms a degenerated pair, "
+            "so a latch-pair shift should weigh as the input device's gds over its gm"),
+    Attempt("linear_channel", 2, "the node equations of every device of the cell, linearised along "
+            "the nominal transient and integrated from the operating point with EN low, with the "
+            "current factor as a share of the channel current",
+            "the weights change within the seed phase and the regeneration phase, and the series "
+            "nodes and the outputs start from their precharge; one operating point cannot hold that"),
+    Attempt("linear_drain", 3, "as 2, with the current factor as the bench applies it: a share of "
+            "the current into the drain terminal, which holds the charging current of the drain's "
+            "capacitances as well as the channel current",
+            "2 put the current-factor terms at about twice their simulation, and the bench's source "
+            "senses the drain terminal, not the channel"),
+)
+ATTEMPT = {attempt.name: attempt for attempt in ATTEMPTS}
+TERM = {term.name: term for term in TERMS}
+# the prediction that the study is judged on and that the optimiser uses
+BEST = "linear_drain"
+LINEAR = {"linear_channel": False, "linear_drain": True}
+
 
 FINGER = re.compile(r"^X(input|latch_n|latch_p|precharge)_?([ab])_(\d+)$")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
@@ -144,6 +189,32 @@ def instrument(cells):
     return "\n".join(body) + "\n", tuple(fingers)
 
 
+def linear_devices(cells):
+    """Every transistor of the cell for the node equations, named as in the instrumented netlist,
+    with the nets of its terminals (the sense and gate sources of the instrumented netlist are
+    shorts at nominal)."""
+    devices = []
+    for line in cells.splitlines():
+        instance = netlist.Instance.parse(line)
+        if not instance:
+            continue
+        match = FINGER.match(instance.name)
+        name = f"X{match[1]}_{match[2]}_{match[3]}" if match else instance.name
+        devices.append(linear.Device(name, instance.model, instance.drain, instance.gate, instance.source,
+                                     instance.bulk))
+    if not devices:
+        raise AgreementError("the cell holds no transistor")
+    return tuple(devices)
+
+
+def _nets(devices):
+    nets = {}
+    for device in devices:
+        for net in device.terminals:
+            nets.setdefault(net.lower(), net)
+    return list(nets)
+
+
 # deck
 
 def _one(fingers, pair):
@@ -199,19 +270,27 @@ def _bisection(name):
                              "  alter vbl dc = $&half", "  alter vblb dc = $&minus"])
 
 
-def _saved(fingers):
+def _saved(fingers, devices):
+    """The vectors of the nominal transient: the nets and figures of the seed and regeneration
+    phases, and every net and BSIM4 figure that the node equations use."""
     side_a = [finger for finger in fingers if finger.pair == "latch_n" and finger.side == "a"]
     series = [f"v({finger.drain})" for finger in fingers if finger.pair == "input"]
     vectors = ["v(en)", "v(s)", "v(qa)", "v(qb)", "v(out)", "v(outb)", "v(bl)", "v(blb)", *series,
                _bsim(_one(fingers, "input").name, _one(fingers, "input").model, "vth")]
     vectors += [_bsim(finger.name, finger.model, "id") for finger in side_a]
-    return vectors
+    vectors += [f"v({net})" for net in _nets(devices)]
+    vectors += linear.vectors(devices)
+    unique = {}
+    for vector in vectors:
+        unique.setdefault(vector.lower(), vector)
+    return list(unique.values())
 
 
 def bench(design, cells, vdd, common_mode):
     """The deck of one common-mode point: threshold and current-factor probes, the nominal transient
     and a bisection of the trip point with each term's mismatch in turn."""
     body, fingers = instrument(cells)
+    saved = _saved(fingers, linear_devices(cells))
     current = "+".join(_bsim(finger.name, finger.model, "id")
                        for finger in fingers if finger.pair == "latch_n" and finger.side == "a")
     lines = [
@@ -222,8 +301,8 @@ def bench(design, cells, vdd, common_mode):
         f"Vcm cm 0 {{vdd{common_mode:+g}}}",
         "Vbl bl cm 0",
         "Vblb blb cm 0",
-        "Cout out 0 10f",
-        "Coutb outb 0 10f",
+        f"Cout out 0 {OUTPUT_LOAD_F:g}",
+        f"Coutb outb 0 {OUTPUT_LOAD_F:g}",
         *_probes(design, fingers),
         body,
         ".option reltol=3e-5",
@@ -245,9 +324,9 @@ def bench(design, cells, vdd, common_mode):
         "",
         "* nominal transient; the output capacitance is the charge of the latch NMOS channel",
         "* over the fall of qa while EN is settled high and the PMOS latch is still off",
-        "save " + " ".join([*_saved(fingers), "v(vdd)"]),
+        "save " + " ".join(saved),
         f"tran 1p {STOP_S:g} 0 1p",
-        "write nominal.raw " + " ".join(_saved(fingers)),
+        "write nominal.raw " + " ".join(saved),
         "let settled = 0.99 * v(vdd)[0]",
         "let pmos_on = v(vdd)[0] - vt_latch_p",
         "set settled = \"$&settled\"",
@@ -264,6 +343,9 @@ def bench(design, cells, vdd, common_mode):
         "destroy all",
         "let c_load = $c_load",
         "print c_load",
+        "* the bisection reads the outputs alone",
+        "delete all",
+        "save v(out) v(outb)",
         *TRIP.full(vdd),
     ]
     for term in TERMS:
@@ -310,7 +392,8 @@ def _raw(path):
     if not path.is_file():
         raise AgreementError(f"ngspice wrote no {path}")
     try:
-        return RawRead(str(path), verbose=False)
+        # every trace in one pass; spicelib reads the file again for each trace asked for alone
+        return RawRead(str(path), traces_to_read="*", verbose=False)
     except Exception as error:  # spicelib raises bare exceptions on a damaged file
         raise AgreementError(f"{path} cannot be read: {error}") from None
 
@@ -398,6 +481,82 @@ def read_nominal(folder, figures, fingers, design, vdd, common_mode):
     return Nominal(t_start, t_m, ka_tm, kb, c, betas["input"], betas["latch_n"], vt)
 
 
+def _sum(injections):
+    return tuple(sum(parts) for parts in zip(*injections))
+
+
+def predictions(folder, figures, fingers, devices, nominal):
+    """The offset of every term in mV by the attempts that read the nominal transient: the series
+    stack at t_m and the node equations along the whole transient, with either form of the current
+    factor."""
+    where = f"nominal transient ({folder})"
+    raw = _raw(folder / "nominal.raw")
+    times = _trace(raw, "time", where)
+    try:
+        trajectory = linear.Trajectory(
+            times, {net.lower(): _trace(raw, f"v({net})", where) for net in _nets(devices)},
+            {device.name: {parameter: _trace(raw, device.vector(parameter), where) for parameter in linear.PARAMETERS}
+             for device in devices})
+        circuit = linear.Circuit(devices, trajectory, FIXED, [("out", OUTPUT_LOAD_F), ("outb", OUTPUT_LOAD_F)])
+    except linear.LinearError as error:
+        raise AgreementError(f"{where}: {error}") from None
+    named = {device.name: device for device in devices}
+
+    def side(pair, letter):
+        return [named[f"X{finger.name}"] for finger in fingers if finger.pair == pair and finger.side == letter]
+
+    split = circuit.gate_shift([(device, 0.5) for device in side("input", "a")]
+                               + [(device, -0.5) for device in side("input", "b")])
+    found = {}
+    for attempt, terminal in LINEAR.items():
+        injections = []
+        for term in TERMS:
+            if term.kind == "load":
+                injections.append(circuit.load([("qa", MISMATCH / 2 * figures["c_load"]),
+                                                ("qb", -MISMATCH / 2 * figures["c_load"])]))
+            elif term.kind == "vt":
+                # side a's threshold rises by 8% of the nominal one, as in the bench
+                direction = -1 if side(term.pair, "a")[0].nmos else 1
+                injections.append(circuit.gate_shift([(device, direction * MISMATCH * nominal.vt[term.pair])
+                                                       for device in side(term.pair, "a")]))
+            else:
+                injections.append(circuit.current_share(
+                    [(device, -MISMATCH / 2) for device in side(term.pair, "a")]
+                    + [(device, MISMATCH / 2) for device in side(term.pair, "b")], terminal))
+        try:
+            trips = circuit.trips(split, injections)
+        except linear.LinearError as error:
+            raise AgreementError(f"{where}: {error}") from None
+        found[attempt] = {term.name: trip * 1e3 for term, trip in zip(TERMS, trips)}
+
+    # the stack of finger 0 on side a; the fingers of a side are alike
+    input_finger, latch_finger = side("input", "a")[0], side("latch_n", "a")[0]
+
+    def at(device, parameter):
+        return float(np.interp(nominal.t_m, times, trajectory.parameters[device.name][parameter]))
+
+    try:
+        stack = equations.Stack(at(input_finger, "id"), at(latch_finger, "id"), at(input_finger, "gm"),
+                                at(input_finger, "gds"), at(latch_finger, "gm"),
+                                sum(at(latch_finger, parameter) for parameter in ("gm", "gmbs", "gds")))
+    except equations.EquationError as error:
+        raise AgreementError(f"{where}: the series stack at t_m: {error}") from None
+    found["stack"] = {term.name: equations.stack_offset(stack, _mismatch(term, nominal)) * 1e3
+                      for term in TERMS if term.predicted}
+    return found
+
+
+def _mismatch(term, nominal):
+    """The table 1 differences that the term's simulation applies."""
+    return equations.Mismatch(**{
+        "input_beta": {"input_beta": MISMATCH},
+        "latch_beta": {"latch_beta": MISMATCH},
+        "load": {"load": MISMATCH},
+        "input_vt": {"input_vt": MISMATCH * nominal.vt["input"]},
+        "latch_vt": {"latch_vt": MISMATCH * nominal.vt["latch_n"]},
+    }[term.name])
+
+
 # one point
 
 @dataclass(frozen=True)
@@ -420,6 +579,8 @@ class Point:
     simulated: dict
     in_window: bool
     log: Path
+    # mV of each term by the attempts that read the nominal transient
+    found: dict = field(default_factory=dict)
 
     @property
     def common_mode_v(self):
@@ -427,19 +588,22 @@ class Point:
 
     def mismatch(self, term):
         """The table 1 differences that the term's simulation applied."""
-        return equations.Mismatch(**{
-            "input_beta": {"input_beta": MISMATCH},
-            "latch_beta": {"latch_beta": MISMATCH},
-            "load": {"load": MISMATCH},
-            "input_vt": {"input_vt": MISMATCH * self.nominal.vt["input"]},
-            "latch_vt": {"latch_vt": MISMATCH * self.nominal.vt["latch_n"]},
-        }[term.name])
+        return _mismatch(term, self.nominal)
+
+    def prediction(self, attempt, term):
+        """The offset of the term in mV by the attempt."""
+        if attempt == "printed":
+            return equations.offset(self.nominal.latch(), self.mismatch(term)) * 1e3
+        if attempt == "full":
+            return equations.offset_full(self.nominal.latch(), self.mismatch(term)) * 1e3
+        try:
+            return self.found[attempt][term.name]
+        except KeyError:
+            raise AgreementError(f"{self.corner} at {self.common_mode_v:.2f} V: no prediction of {term.name} "
+                                 f"by attempt {attempt}") from None
 
     def predicted(self, term):
-        return equations.offset(self.nominal.latch(), self.mismatch(term)) * 1e3
-
-    def predicted_full(self, term):
-        return equations.offset_full(self.nominal.latch(), self.mismatch(term)) * 1e3
+        return self.prediction(BEST, term)
 
 
 def run_point(job):
@@ -447,6 +611,7 @@ def run_point(job):
     cells = netlist.render(design)
     corner = sim.Corner.named(job.corner)
     _, fingers = instrument(cells)
+    devices = linear_devices(cells)
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("probe.raw", "nominal.raw"):
@@ -483,7 +648,166 @@ def run_point(job):
     inside = equations.in_window(corner.vdd + job.common_mode, corner.vdd, nominal.vt["input"],
                                  nominal.vt["latch_n"])
     simulated = {term.name: figures[f"trip_{term.name}_mv"] for term in TERMS}
-    return Point(job.corner, corner.vdd, job.common_mode, nominal, simulated, inside, result.log)
+    try:
+        found = predictions(folder, figures, fingers, devices, nominal)
+    except AgreementError as error:
+        raise AgreementError(f"{job}: {error}") from None
+    return Point(job.corner, corner.vdd, job.common_mode, nominal, simulated, inside, result.log, found)
+
+
+# the input common-mode window of equation (18)
+
+WINDOW_SPLIT_V = 0.05
+WINDOW_DECIDE_S = 2e-9
+WINDOW_STEPS = 12
+WINDOW_MISS_V = 0.1
+WINDOW = "window"
+
+
+def _window_stimulus(design, vdd):
+    """The cell with a split of 50 mV about the common mode of Vcm, and the probes of the input and
+    latch NMOS thresholds (source and body on VSS, drain on VDD)."""
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Ven en 0 pulse(0 {{vdd}} {EN_START_S:g} {EN_EDGE_S:g} {EN_EDGE_S:g} 5n 10n)",
+        f"Vcm cm 0 {vdd:g}",
+        f"Vbl bl cm {WINDOW_SPLIT_V / 2:g}",
+        f"Vblb blb cm {-WINDOW_SPLIT_V / 2:g}",
+        f"Cout out 0 {OUTPUT_LOAD_F:g}",
+        f"Coutb outb 0 {OUTPUT_LOAD_F:g}",
+        f"Xdut bl blb en out outb vdd vss {design.cell}",
+        "Vpg pg 0 0",
+    ]
+    for pair in NMOS_PAIRS:
+        device = design[DEVICE[pair].format("a")]
+        lines += [f"Vprobe_{pair} {_probe_name(pair)}_d 0 {{vdd}}",
+                  f"X{_probe_name(pair)} {_probe_name(pair)}_d pg 0 0 {device.model} w={device.w:g} l={device.l:g}"]
+    return lines
+
+
+def _window_decision(common_mode):
+    return [
+        f"alter vcm dc = {common_mode}",
+        f"tran {MAX_STEP_S:g} {EN_START_S + WINDOW_DECIDE_S:g} 0 {MAX_STEP_S:g}",
+        "let last = length(time) - 1",
+        "let swing = v(out)[last] - v(outb)[last]",
+        "set swing = \"$&swing\"",
+        "destroy all",
+    ]
+
+
+def window_bench(design, vdd):
+    """Bisects the lowest common mode at which the cell decides a split of 50 mV (OUT high, OUTB
+    low by more than VDD / 2) within 2 ns of EN's rising edge, each step one transient from the
+    operating point; prints window_edge_v, the lowest that decided, and the probe thresholds."""
+    model = design[DEVICE["input"].format("a")].model
+    lines = ["* lowest common mode that decides", *_window_stimulus(design, vdd), ".control", "op"]
+    for pair in NMOS_PAIRS:
+        lines += [f"let vt = abs({_bsim(_probe_name(pair), model, 'vth')})", f"set vt_{pair} = \"$&vt\""]
+    lines += ["destroy all"]
+    for pair in NMOS_PAIRS:
+        lines += [f"let vt_{pair} = $vt_{pair}", f"print vt_{pair}"]
+    lines += ["save v(out) v(outb)", *TRIP.full(vdd), "let failed = 0",
+              *_window_decision(f"{vdd:g}"),
+              "if $swing lt $full",
+              "  echo \"window: no decision of a 50 mV split within 2 ns at a common mode of VDD\"",
+              "  let failed = 1",
+              "end",
+              "let lo = 0", f"let hi = {vdd:g}", "let step = 0",
+              f"while step lt {WINDOW_STEPS}",
+              "  if failed eq 1",
+              "    break",
+              "  end",
+              "  let middle = (lo + hi) / 2",
+              *[f"  {line}" for line in _window_decision("$&middle")],
+              "  if $swing gt $full",
+              "    let hi = middle",
+              "  else",
+              "    let lo = middle",
+              "  end",
+              "  let step = step + 1",
+              "end",
+              "if failed eq 0",
+              "  let window_edge_v = hi",
+              "  print window_edge_v",
+              "end",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def decides(design_path, corner_name, common_mode, folder):
+    """One transient at the common mode in V: the swing OUT - OUTB at 2 ns after EN rises."""
+    design = design_module.load(design_path)
+    corner = sim.Corner.named(corner_name)
+    deck = "\n".join(["* one decision of a 50 mV split", *_window_stimulus(design, corner.vdd), ".control",
+                      "save v(out) v(outb)", *_window_decision(f"{common_mode:g}"), "let decision_swing = $swing",
+                      "print decision_swing", ".endc"]) + "\n"
+    try:
+        return sim.run(deck, netlist.render(design), corner, name="decision", folder=folder)["decision_swing"]
+    except SimError as error:
+        raise AgreementError(f"{design_path} at {corner_name}, common mode {common_mode:g} V: {error}") from None
+
+
+@dataclass(frozen=True)
+class WindowJob:
+    design: Path
+    corner: str
+    folder: Path
+
+    def __str__(self):
+        return f"{self.design.name} at {self.corner}, input common-mode window"
+
+
+@dataclass(frozen=True)
+class Window:
+    """The lowest common mode that decides, simulated, against the lower edge of equation (18)."""
+    corner: str
+    vdd: float
+    vt_input: float
+    vt_latch: float
+    simulated: float
+    log: Path
+
+    @property
+    def equation(self):
+        return equations.common_mode_window(self.vdd, self.vt_input, self.vt_latch)[0]
+
+    @property
+    def difference(self):
+        return self.simulated - self.equation
+
+    @property
+    def miss(self):
+        return abs(self.difference) > WINDOW_MISS_V
+
+
+def run_window(job):
+    design = design_module.load(job.design)
+    corner = sim.Corner.named(job.corner)
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = sim.run(window_bench(design, corner.vdd), netlist.render(design), corner, name=WINDOW, folder=folder)
+    except SimError as error:
+        raise AgreementError(f"{job}: {error}") from None
+    failures = [line.strip() for line in result.log.read_text(errors="replace").splitlines()
+                if line.startswith(f"{WINDOW}:")]
+    if failures:
+        raise AgreementError(f"{job}: {failures[0]} (log {result.log})")
+    try:
+        figures = {name: result[name] for name in ("vt_input", "vt_latch_n", "window_edge_v")}
+    except SimError as error:
+        raise AgreementError(f"{job}: {error}") from None
+    for name in ("vt_input", "vt_latch_n"):
+        if not 0 < figures[name] < corner.vdd:
+            raise AgreementError(f"{job}: the probe's threshold {name} of {figures[name]:g} V is not between 0 and VDD")
+    return Window(job.corner, corner.vdd, figures["vt_input"], figures["vt_latch_n"], figures["window_edge_v"],
+                  result.log)
+
+
+def _run(job):
+    return run_window(job) if isinstance(job, WindowJob) else run_point(job)
 
 
 # the study
@@ -512,19 +836,26 @@ class Comparison:
 class Sizing:
     design: Path
     points: tuple
+    windows: tuple = ()
 
     @property
     def name(self):
         return self.design.stem
 
-    def comparisons(self):
-        return [Comparison(point.corner, point.common_mode_v, term, point.predicted(term), point.simulated[term.name])
-                for point in self.points for term in TERMS if term.predicted]
+    def comparisons(self, attempt=BEST, input_vt=True):
+        """Prediction against simulation of each predicted term at every point; without input_vt,
+        the input-pair threshold term, which agrees by construction, is left out."""
+        return [Comparison(point.corner, point.common_mode_v, term, point.prediction(attempt, term),
+                           point.simulated[term.name])
+                for point in self.points for term in TERMS if term.predicted and (input_vt or term.name != "input_vt")]
+
+    def share_of(self, attempt, input_vt=True):
+        comparisons = self.comparisons(attempt, input_vt)
+        return sum(comparison.agrees for comparison in comparisons) / len(comparisons)
 
     @property
     def share(self):
-        comparisons = self.comparisons()
-        return sum(comparison.agrees for comparison in comparisons) / len(comparisons)
+        return self.share_of(BEST)
 
     @property
     def meets(self):
@@ -585,8 +916,11 @@ def study(designs=DESIGNS, corners=CORNERS, common_modes=COMMON_MODES, workers=N
     runs = Path(runs)
     jobs = [Job(path, corner, common_mode, runs / path.stem / corner / _folder_name(common_mode))
             for path in designs for corner in corners for common_mode in common_modes]
-    results = dict(zip(jobs, workers_module.run_all(run_point, jobs, workers, ("agreement", "points"))))
-    return tuple(Sizing(path, tuple(results[job] for job in jobs if job.design == path)) for path in designs)
+    jobs += [WindowJob(path, corner, runs / path.stem / corner / WINDOW) for path in designs for corner in corners]
+    results = dict(zip(jobs, workers_module.run_all(_run, jobs, workers, ("agreement", "runs"))))
+    return tuple(Sizing(path, tuple(results[job] for job in jobs if isinstance(job, Job) and job.design == path),
+                        tuple(results[job] for job in jobs if isinstance(job, WindowJob) and job.design == path))
+                 for path in designs)
 
 
 def summary(sizings):
@@ -597,6 +931,14 @@ def summary(sizings):
         verdict = "meets" if sizing.meets else "misses"
         lines.append(f"{sizing.name}: {within} of {len(comparisons)} points within {TOLERANCE:.0%} "
                      f"({sizing.share:.0%}), {verdict} the target of {TARGET:.0%}")
+        for attempt in ATTEMPTS:
+            lines.append(f"  {_attempt_label(attempt)}: {sizing.share_of(attempt.name):.0%}, "
+                         f"{sizing.share_of(attempt.name, input_vt=False):.0%} without the input-pair threshold")
+        for window in sizing.windows:
+            lines.append(f"  window {window.corner}: the lowest common mode that decides {WINDOW_SPLIT_V * 1e3:.0f} mV "
+                         f"within {WINDOW_DECIDE_S * 1e9:g} ns is {window.simulated:.3f} V, equation (18) gives "
+                         f"{window.equation:.3f} V ({window.difference * 1e3:+.0f} mV"
+                         f"{', miss' if window.miss else ''})")
         for point in sizing.points:
             cells = "  ".join(f"{term.name} {point.simulated[term.name]:+.2f}" for term in TERMS if not term.predicted)
             predicted, simulated = sizing.totals(point)
@@ -608,6 +950,10 @@ def summary(sizings):
     return lines
 
 
+def _attempt_label(attempt):
+    return f"attempt {attempt.number}" if attempt.number else f"equation {'(17)' if attempt.name == 'printed' else '(8)+(16)'}"
+
+
 # the page
 
 def provenance(sizings, command, run_name, revision, literal=False):
@@ -616,10 +962,30 @@ def provenance(sizings, command, run_name, revision, literal=False):
     return f"{report.run_label(command, run_name, literal)}, git commit {revision}, sizings {designs}"
 
 
-def _ratios(sizing, term):
-    ratios = [comparison.predicted / comparison.simulated for comparison in sizing.comparisons()
+def _ratios(sizing, term, attempt=BEST):
+    ratios = [comparison.predicted / comparison.simulated for comparison in sizing.comparisons(attempt)
               if comparison.term == term and comparison.simulated != 0]
     return min(ratios), max(ratios)
+
+
+def _span(values):
+    return f"{min(values):.2f} to {max(values):.2f}"
+
+
+def _label(attempt):
+    return "(17)" if attempt.name == "printed" else "(8)+(16)" if attempt.name == "full" else str(attempt.number)
+
+
+def _weights(sizings, value):
+    """The latch-pair threshold weight of each sizing: value(point) over the 8% step."""
+    return " and ".join(f"{_span([value(point) / (MISMATCH * point.nominal.vt['latch_n'] * 1e3) for point in sizing.points])}"
+                        f" on {sizing.name}" for sizing in sizings)
+
+
+def _term_ratios(sizings, attempt, name):
+    term = next(term for term in TERMS if term.name == name)
+    return _span([point.prediction(attempt, term) / point.simulated[name] for sizing in sizings
+                  for point in sizing.points if point.simulated[name] != 0])
 
 
 def render_doc(sizings, provenance_text, plot_name):
@@ -627,147 +993,103 @@ def render_doc(sizings, provenance_text, plot_name):
     modes = ", ".join(f"VDD − {-value * 1e3:.0f} mV" if value else "VDD"
                       for value in sorted({point.common_mode for sizing in sizings for point in sizing.points}))
     predicted = [term for term in TERMS if term.predicted]
-    lines = [
-        ".. written by `parma agreement`; do not edit",
-        "",
-        "Offset equations against ngspice",
-        "================================",
-        "",
-        "The dynamic offset of the current-controlled latch is predicted pair by pair with equation",
-        "(17) of \"Low-Voltage Low-Power Comparator Design Techniques\", section IV.1, and each",
-        "prediction is held against a simulation of the same mismatch on that pair alone. The study",
-        f"runs at {', '.join(corners)} and at input common modes of {modes}. A point agrees",
-        f"when the prediction lies within {TOLERANCE:.0%} of the simulated offset, and the target is",
-        f"agreement on {TARGET:.0%} of the points of each sizing.",
-        "",
-        "Method",
-        "------",
-        "",
-        "Every common-mode point is one ngspice process on the schematic of the sizing, so the",
-        "models are loaded once a point. EN is an ideal pulse with 20 ps edges, and OUT and OUTB drive",
-        "10 fF each. The process first takes the threshold of one finger of each pair with source and",
-        "body on its rail and the drain on the other rail (the BSIM4 threshold at that bias), and the",
-        "current factor of the input and latch NMOS devices from a straight-line fit of sqrt(Id)",
-        "over five gate voltages 50 mV apart where sqrt(Id) is steepest, as in the mismatch fit.",
-        "",
-        "One nominal transient then gives the figures of the equation. The seed phase starts when",
-        "the input pair turns on (V_I − V_S = V_T1) and ends at t_m, when it enters the triode region",
-        "(V_A < V_I − V_T1, with V_A the mean of the series nodes and V_T1 the threshold of an input",
-        "finger at that moment). k_A·t_m is the fall of the common source V_S over the seed phase.",
-        "The regeneration phase of equations (10) and (11), in which only the latch NMOS pair pulls",
-        "the outputs, ends when the outputs fall to VDD − |V_TP| and the PMOS latch turns on. k_B is",
-        "the mean slope of V_S over it. C is the charge of the latch NMOS channel while the output",
-        "falls from its value at EN settled high to VDD − |V_TP|, over that fall. ngspice measures C",
-        "for the load capacitors of the load term, and the raw file is read again through spicelib",
-        "for the prediction; the two must agree within 2%.",
-        "",
-        f"The mismatch of each term is the paper's {MISMATCH:.0%}, applied to side a (BL, qa) against side b:",
-        "",
-        "* current factor: a current-controlled current source across every finger adds 4% of the",
-        "  finger's own channel current on side b and takes 4% on side a, sensed by a 0 V source in",
-        "  its drain, so that W, the model bin, the threshold and the capacitances stay as drawn",
-        "  (design review R5);",
-        "* threshold: a source in series with the gate of side a moves it towards off by 8% of the",
-        "  nominal threshold;",
-        "* load: capacitors of +4% and −4% of C on qa and qb.",
-        "",
-        f"The trip point (V_BL − V_BLB at which OUT goes high) is bisected over ±{RANGE_V * 1e3:.0f} mV",
-        f"in {STEPS} halvings, to {2 * RANGE_V / 2 ** STEPS * 1e3:.3f} mV, with one transient a step that starts",
-        "from the operating point, so that no decision is remembered. A split that has not decided",
-        f"after {STOP_S * 1e9:g} ns is run again to {LONG_STOP_S * 1e9:g} ns, and one that is still undecided fails the",
-        "run. The schematic is symmetric, so the trip point with no mismatch is zero.",
-        "",
-        "Equation (17) as printed ends in the latch-pair threshold difference with a weight of 1 and",
-        "has no input-pair threshold term. Equation (8) gives the input-pair threshold a weight of",
-        "1 to first order, so that term is added. Put into equation (8), equation (16) cancels the",
-        "latch-pair threshold to first order; the printed weight of 1 is kept for the prediction,",
-        "and the column \"(8)+(16)\" gives equation (16) put into equation (8) with no first-order",
-        "step, reading the β_P2 of equation (16) as the β_I2 of equation (15). The PMOS latch pair",
-        "and the precharge pair have no term in the equations. Their offsets are simulated with the",
-        "same 8%, shown, and put into the rms sum of equation (19) as simulated values.",
-        "",
-        "Results",
-        "-------",
-        "",
-        f"The figures of this page come from {provenance_text}.",
-        "",
-    ]
+    others = [term for term in TERMS if not term.predicted]
+    best = ATTEMPT[BEST]
+
     summary_rows = []
     for sizing in sizings:
         comparisons = sizing.comparisons()
         within = sum(comparison.agrees for comparison in comparisons)
-        summary_rows.append([f"``{report.shown(sizing.design)}``", f"{within} of {len(comparisons)}", f"{sizing.share:.0%}",
-                             "yes" if sizing.meets else "no"])
-    lines += report.table(f"Points within {TOLERANCE:.0%}", ["Sizing", "Points", "Share", f"Meets {TARGET:.0%}"],
-                          summary_rows)
-    lines += [f".. figure:: {plot_name}", "",
-              "   Predicted against simulated offset of every point, with the lines of equality and of",
-              f"   ±{TOLERANCE:.0%}. Made by {provenance_text}.", ""]
+        summary_rows.append([f"``{report.shown(sizing.design)}``", f"{within} of {len(comparisons)}",
+                             f"{sizing.share:.0%}", "yes" if sizing.meets else "no"])
+
+    attempt_header = ["Form", "Change", "Reason"]
+    attempt_header += [f"{sizing.name}, with / without" for sizing in sizings] + ["Terms that still miss"]
+    attempt_rows = []
+    for attempt in ATTEMPTS:
+        missing = []
+        for sizing in sizings:
+            terms = [term.label for term in predicted
+                     if any(not comparison.agrees for comparison in sizing.comparisons(attempt.name)
+                            if comparison.term == term)]
+            missing.append(f"{sizing.name}: {', '.join(terms) if terms else 'none'}")
+        attempt_rows.append([_label(attempt), attempt.change, attempt.reason,
+                             *[f"{sizing.share_of(attempt.name):.0%} / {sizing.share_of(attempt.name, input_vt=False):.0%}"
+                               for sizing in sizings], "; ".join(missing)])
+
     ratio_rows = []
     for sizing in sizings:
-        for term in predicted:
-            low, high = _ratios(sizing, term)
-            agree = sum(comparison.agrees for comparison in sizing.comparisons() if comparison.term == term)
-            points = sum(1 for comparison in sizing.comparisons() if comparison.term == term)
-            ratio_rows.append([sizing.name, term.label, f"{low:.2f} to {high:.2f}", f"{agree} of {points}"])
-    lines += report.table("Predicted over simulated offset, by term", ["Sizing", "Term", "Ratio", "Within"],
-                          ratio_rows)
-    weights = []
-    for sizing in sizings:
-        values = [point.simulated["latch_vt"] / (MISMATCH * point.nominal.vt["latch_n"] * 1e3)
-                  for point in sizing.points]
-        weights.append(f"{min(values):.2f} to {max(values):.2f} on {sizing.name}")
-    lines += [
-        "The threshold of the latch NMOS pair moves the trip point by a weight that equation (17)",
-        "fixes at 1 at every common mode, where the simulations give " + " and ".join(weights) + ".",
-        "The equations have no term that could follow this, so these points miss wherever the weight",
-        "is far from 1. The ratios above show how far the current-factor term of the latch NMOS pair",
-        "lies from its simulation.",
-        "",
-    ]
+        for attempt in ATTEMPTS:
+            comparisons = sizing.comparisons(attempt.name)
+            for term in predicted:
+                low, high = _ratios(sizing, term, attempt.name)
+                chosen = [comparison for comparison in comparisons if comparison.term == term]
+                ratio_rows.append([sizing.name, _label(attempt), term.label, f"{low:.2f} to {high:.2f}",
+                                   f"{sum(comparison.agrees for comparison in chosen)} of {len(chosen)}"])
 
+    pages = []
     for sizing in sizings:
-        title = f"Sizing ``{report.shown(sizing.design)}``"
-        lines += [title, "-" * len(title), ""]
-        rows = []
+        point_rows, other_rows, nominal_rows = [], [], []
         for point in sizing.points:
             cells = []
             for term in predicted:
                 comparison = Comparison(point.corner, point.common_mode_v, term, point.predicted(term),
                                         point.simulated[term.name])
                 mark = "" if comparison.agrees else " (miss)"
-                cells.append(f"{comparison.predicted:+.2f} / {point.predicted_full(term):+.2f} / "
+                cells.append(f"{point.prediction('printed', term):+.2f} / {comparison.predicted:+.2f} / "
                              f"{comparison.simulated:+.2f}{mark}")
-            rows.append([point.corner, f"{point.common_mode_v:.2f}", "yes" if point.in_window else "no", *cells])
-        lines += report.table("Offset of each term in mV: equation (17) / (8)+(16) / ngspice",
-                              ["Corner", "V_I (V)", "In (18)", *[term.label for term in predicted]], rows)
-        rows = []
-        for point in sizing.points:
+            point_rows.append([point.corner, f"{point.common_mode_v:.2f}", "yes" if point.in_window else "no", *cells])
             total_predicted, total_simulated = sizing.totals(point)
-            rows.append([point.corner, f"{point.common_mode_v:.2f}",
-                         *[f"{point.simulated[term.name]:+.2f}" for term in TERMS if not term.predicted],
-                         f"{total_predicted:.2f}", f"{total_simulated:.2f}"])
-        lines += report.table("Simulated-only pairs and the rms sum of equation (19), in mV",
-                              ["Corner", "V_I (V)", *[term.label for term in TERMS if not term.predicted],
-                               "rms, predicted", "rms, simulated"], rows)
-        rows = []
-        for point in sizing.points:
+            other_rows.append([point.corner, f"{point.common_mode_v:.2f}",
+                               *[f"{point.predicted(term):+.2f} / {point.simulated[term.name]:+.2f}" for term in others],
+                               f"{total_predicted:.2f}", f"{total_simulated:.2f}"])
             nominal = point.nominal
-            rows.append([point.corner, f"{point.common_mode_v:.2f}", f"{(nominal.t_m - nominal.t_start) * 1e12:.1f}",
-                         f"{nominal.ka_tm * 1e3:.0f}", f"{nominal.kb / 1e9:.2f}", f"{nominal.c * 1e15:.3f}",
-                         f"{nominal.beta_input * 1e3:.3f}", f"{nominal.beta_latch * 1e3:.3f}",
-                         f"{nominal.vt['input'] * 1e3:.0f}", f"{nominal.vt['latch_n'] * 1e3:.0f}"])
-        lines += report.table("Nominal figures",
-                              ["Corner", "V_I (V)", "t_m (ps)", "k_A·t_m (mV)", "k_B (V/ns)", "C (fF)",
-                               "β_I (mA/V²)", "β_N (mA/V²)", "V_T1 (mV)", "V_TN (mV)"], rows)
-        misses = sizing.misses()
-        if misses:
-            lines += ["Misses:", ""]
-            lines += [f"* {miss.corner}, {miss.common_mode_v:.2f} V, {miss.term.label}: predicted "
-                      f"{miss.predicted:+.2f} mV, simulated {miss.simulated:+.2f} mV ({miss.error:+.0%})"
-                      for miss in misses]
-            lines += [""]
-    return "\n".join(lines).rstrip("\n") + "\n"
+            nominal_rows.append([point.corner, f"{point.common_mode_v:.2f}",
+                                 f"{(nominal.t_m - nominal.t_start) * 1e12:.1f}", f"{nominal.ka_tm * 1e3:.0f}",
+                                 f"{nominal.kb / 1e9:.2f}", f"{nominal.c * 1e15:.3f}",
+                                 f"{nominal.beta_input * 1e3:.3f}", f"{nominal.beta_latch * 1e3:.3f}",
+                                 f"{nominal.vt['input'] * 1e3:.0f}", f"{nominal.vt['latch_n'] * 1e3:.0f}"])
+        pages.append({
+            "title": f"Sizing ``{report.shown(sizing.design)}``",
+            "point_header": ["Corner", "V_I (V)", "In (18)", *[term.label for term in predicted]],
+            "point_rows": point_rows,
+            "other_header": ["Corner", "V_I (V)", *[term.label for term in others], "rms, predicted", "rms, simulated"],
+            "other_rows": other_rows,
+            "nominal_rows": nominal_rows,
+            "misses": [f"{miss.corner}, {miss.common_mode_v:.2f} V, {miss.term.label}: predicted "
+                       f"{miss.predicted:+.2f} mV, simulated {miss.simulated:+.2f} mV ({miss.error:+.0%})"
+                       for miss in sizing.misses()],
+        })
+
+    window_rows, window_misses = [], []
+    for sizing in sizings:
+        for window in sizing.windows:
+            window_rows.append([sizing.name, window.corner, f"{window.vt_input * 1e3:.0f}", f"{window.equation:.3f}",
+                                f"{window.simulated:.3f}", f"{window.difference * 1e3:+.0f}",
+                                "no" if window.miss else "yes"])
+            if window.miss:
+                window_misses.append(f"{sizing.name} at {window.corner}: the latch decides from {window.simulated:.3f} V, "
+                                     f"equation (18) gives {window.equation:.3f} V ({window.difference * 1e3:+.0f} mV)")
+
+    template = jinja2.Environment(loader=jinja2.FileSystemLoader(netlist.TEMPLATES), undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True).get_template("agreement.rst.j2")
+    text = template.render(
+        corners=", ".join(corners), modes=modes, tolerance=f"{TOLERANCE:.0%}", target=f"{TARGET:.0%}",
+        mismatch=f"{MISMATCH:.0%}", best=best.number, range_mv=f"{RANGE_V * 1e3:.0f}", steps=STEPS,
+        resolution_mv=f"{2 * RANGE_V / 2 ** STEPS * 1e3:.3f}", stop_ns=f"{STOP_S * 1e9:g}",
+        long_stop_ns=f"{LONG_STOP_S * 1e9:g}", provenance=provenance_text, plot=plot_name,
+        summary_rows=summary_rows, attempt_header=attempt_header, attempt_rows=attempt_rows, ratio_rows=ratio_rows,
+        weights=_weights(sizings, lambda point: point.simulated["latch_vt"]),
+        stack_weights=_weights(sizings, lambda point: point.prediction("stack", TERM["latch_vt"])),
+        best_weights=_weights(sizings, lambda point: point.predicted(TERM["latch_vt"])),
+        channel_input=_term_ratios(sizings, "linear_channel", "input_beta"),
+        channel_precharge=_term_ratios(sizings, "linear_channel", "precharge_beta"),
+        drain_input=_term_ratios(sizings, "linear_drain", "input_beta"),
+        drain_precharge=_term_ratios(sizings, "linear_drain", "precharge_beta"),
+        sizings=pages, window_rows=window_rows, window_misses=window_misses,
+        window_split_mv=f"{WINDOW_SPLIT_V * 1e3:.0f}", window_ns=f"{WINDOW_DECIDE_S * 1e9:g}", window_steps=WINDOW_STEPS,
+        window_miss_mv=f"{WINDOW_MISS_V * 1e3:.0f}")
+    return text.rstrip("\n") + "\n"
 
 
 def render_plot(sizings, provenance_text, path):
@@ -807,7 +1129,8 @@ def render_plot(sizings, provenance_text, path):
         axis.set_ylim(low, high)
         axis.set_xlabel("simulated offset (mV)")
         axis.set_ylabel("predicted offset (mV)")
-        axis.set_title(f"{sizing.name}: {sizing.share:.0%} within {TOLERANCE:.0%}", fontsize=9)
+        axis.set_title(f"{sizing.name}, attempt {ATTEMPT[BEST].number}: {sizing.share:.0%} within {TOLERANCE:.0%}",
+                       fontsize=9)
         axis.legend(fontsize=6, loc="upper left")
         axis.grid(alpha=0.3, which="both")
     report.save_figure(figure, provenance_text, path)

@@ -96,6 +96,49 @@ def offset_full(latch, mismatch):
             - 2 * math.sqrt(beta_n1 * beta_n2) / total * mismatch.latch_vt)
 
 
+@dataclass(frozen=True)
+class Stack:
+    """Small-signal figures of one input finger and the latch NMOS finger above it at one time, in
+    SI units: the channel currents of the two, the input finger's gm and gds, and the latch
+    finger's gm and its whole conductance seen from the series node, gm + gmbs + gds."""
+    current_input: float
+    current_latch: float
+    gm_input: float
+    gds_input: float
+    gm_latch: float
+    g_latch: float
+
+    def __post_init__(self):
+        _positive(**{field.name: getattr(self, field.name) for field in fields(self) if field.name != "gds_input"})
+        _finite(gds_input=self.gds_input)
+        if self.gds_input < 0:
+            raise EquationError(f"gds_input = {self.gds_input!r} must not be negative")
+
+
+def stack_offset(stack, mismatch):
+    """The offset of a series stack held at one operating point (first attempt of the study).
+
+    A current i added across the latch finger moves the series node by i / (g_latch + gds_input)
+    and the stack current by i gds_input / (g_latch + gds_input); a gate step v of the input finger
+    moves it by v gm_input g_latch / (g_latch + gds_input). The input split that cancels each term:
+
+    * input current factor: its share of the input current, I_I / gm_input;
+    * latch current factor: I_N gds_input / (gm_input g_latch);
+    * latch threshold: gm_latch gds_input / (gm_input g_latch), the weight of a latch threshold step;
+    * load: a capacitance share is a share of the current into the output, I_N (g_latch +
+      gds_input) / (gm_input g_latch);
+    * input threshold: 1.
+
+    In saturation gds_input is small and the latch terms vanish (the latch finger is a cascode); in
+    the triode region they grow."""
+    latch = stack.gds_input / (stack.gm_input * stack.g_latch)
+    return (mismatch.input_beta * stack.current_input / stack.gm_input
+            + mismatch.latch_beta * stack.current_latch * latch
+            + mismatch.load * stack.current_latch * (stack.g_latch + stack.gds_input) / (stack.gm_input * stack.g_latch)
+            + mismatch.input_vt
+            + mismatch.latch_vt * stack.gm_latch * latch)
+
+
 def common_mode_window(vdd, vt_input, vt_latch, vss=0.0):
     """Equation (18): the input common mode for which the input pair starts in saturation."""
     _finite(vdd=vdd, vss=vss)

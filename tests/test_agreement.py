@@ -237,15 +237,49 @@ PREDICTED = {"input_beta": 4.0, "latch_beta": 0.8, "load": 4.8, "input_vt": 40.0
 UNPREDICTED = {"latch_p_beta": -0.7, "latch_p_vt": 1.1, "precharge_beta": -3.0, "precharge_vt": 2.0}
 
 
-def point(common_mode, ratios):
+# the attempts that read the nominal transient predict the hand figures of equation (17) and the
+# simulated values of the other pairs, so that the ratios below are those of equation (17) as well
+FOUND = {"stack": dict(PREDICTED), "linear_channel": {**PREDICTED, **UNPREDICTED},
+         "linear_drain": {**PREDICTED, **UNPREDICTED}}
+
+
+def point(common_mode, ratios, found=FOUND):
     simulated = {name: value / ratios.get(name, 1.0) for name, value in PREDICTED.items()}
-    return Point("tt_1v62", 1.62, common_mode, NOMINAL, {**simulated, **UNPREDICTED}, True, Path("log"))
+    return Point("tt_1v62", 1.62, common_mode, NOMINAL, {**simulated, **UNPREDICTED}, True, Path("log"), found)
 
 
 def test_predicted_terms_by_hand():
     found = point(-0.2, {})
     for name, value in PREDICTED.items():
-        assert found.predicted(TERMS[name]) == pytest.approx(value, rel=1e-12)
+        assert found.prediction("printed", TERMS[name]) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("attempt", ["stack", "linear_channel", "linear_drain"])
+def test_prediction_of_each_attempt(attempt):
+    found = point(-0.2, {}, {**FOUND, attempt: {**FOUND[attempt], "latch_vt": 77.0}})
+    assert found.prediction(attempt, TERMS["latch_vt"]) == 77.0
+    assert found.predicted(TERMS["latch_vt"]) == (77.0 if attempt == agreement.BEST else 50.0)
+
+
+def test_prediction_missing_from_the_point():
+    found = point(-0.2, {}, {"stack": dict(PREDICTED)})
+    with pytest.raises(AgreementError, match=re.escape("tt_1v62 at 1.42 V: no prediction of load by attempt linear_drain")):
+        found.predicted(TERMS["load"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_share_of_each_attempt(order):
+    # attempt 3 misses the load term at one of two points, attempt 1 the latch threshold at both
+    points = [point(-0.5, {}, {**FOUND, "linear_drain": {**FOUND["linear_drain"], "load": 4.8 * 1.31},
+                               "stack": {**FOUND["stack"], "latch_vt": 20.0}}),
+              point(-0.1, {}, {**FOUND, "stack": {**FOUND["stack"], "latch_vt": 20.0}})]
+    sizing = Sizing(Path("x.toml"), tuple(points[::order]))
+    assert sizing.share_of("linear_drain") == pytest.approx(0.9, abs=1e-12)
+    assert sizing.share_of("linear_drain", input_vt=False) == pytest.approx(7 / 8, abs=1e-12)
+    assert sizing.share_of("stack") == pytest.approx(0.8, abs=1e-12)
+    assert sizing.share_of("stack", input_vt=False) == pytest.approx(6 / 8, abs=1e-12)
+    assert sizing.share_of("printed") == 1.0
+    assert sizing.share == sizing.share_of(agreement.BEST)
 
 
 @pytest.mark.parametrize("ratios, share, missed", [
@@ -299,6 +333,7 @@ def point_run(c_load, tmp_path, monkeypatch):
 
     monkeypatch.setattr(agreement.sim, "run", run)
     monkeypatch.setattr(agreement, "read_nominal", lambda *arguments: nominal)
+    monkeypatch.setattr(agreement, "predictions", lambda *arguments: FOUND)
     job = agreement.Job(SIZING, "tt_1v62", -0.2, tmp_path / "point")
     return job, nominal, trips
 
@@ -309,6 +344,7 @@ def test_measured_and_read_c_within_two_percent(c_load, tmp_path, monkeypatch):
     found = agreement.run_point(job)
     assert found.nominal == nominal
     assert found.simulated == trips
+    assert found.found == FOUND
     assert (found.vdd, found.common_mode) == (1.62, -0.2)
 
 
@@ -520,3 +556,146 @@ def test_plot_draws_the_bands_at_thirty_percent(tmp_path, monkeypatch):
                                                                      pytest.approx([1.3, 1.3], rel=1e-12)]
     finally:
         pyplot.close(figure)
+
+
+# the attempts that read the nominal transient
+
+def test_bench_keeps_the_node_equation_figures_of_the_nominal_transient():
+    text = cells()
+    deck = agreement.bench(design.load(SIZING), text, 1.62, -0.2)
+    lines = deck.splitlines()
+    written = next(line for line in lines if line.startswith("write nominal.raw")).split()[2:]
+    for device in agreement.linear_devices(text):
+        for parameter in ("gm", "gds", "gmbs", "cgg", "cdd", "capbd", "cgso", "id"):
+            assert device.vector(parameter) in written
+        for net in device.terminals:
+            assert f"v({net.lower()})" in {vector.lower() for vector in written}
+    assert len({vector.lower() for vector in written}) == len(written)
+    # the bisection's transients keep the outputs alone
+    first_trip = next(index for index, line in enumerate(lines) if line.startswith("* trip point of"))
+    delete = lines.index("delete all")
+    assert lines.index("print c_load") < delete < lines.index("save v(out) v(outb)") < first_trip
+
+
+def test_linear_devices_named_as_in_the_instrumented_netlist():
+    text = cells()
+    body, fingers = agreement.instrument(text)
+    names = {line.split()[0] for line in body.splitlines() if line.startswith("X")}
+    devices = agreement.linear_devices(text)
+    assert {device.name for device in devices} == names
+    named = {device.name: device for device in devices}
+    # the sense source and the gate source are shorts: the device sits on the cell's own nets
+    assert named["Xlatch_n_a_0"].terminals == ("qa", "qb", "xa0", "VSS")
+    assert named["Xinput_b_1"].terminals == ("xb1", "BLB", "s", "VSS")
+    assert named["Xtail_0"].terminals == ("s", "EN", "VSS", "VSS")
+
+
+def test_linear_devices_need_a_transistor():
+    with pytest.raises(AgreementError, match="the cell holds no transistor"):
+        agreement.linear_devices(".subckt sense_amp BL BLB EN OUT OUTB VDD VSS\n.ends\n")
+
+
+def nominal_raw(path, devices, garble=None):
+    """A nominal transient of constant figures: every device conducts 1 uA with gm 10 uS, gds and
+    gmbs 1 uS and 1 fF on each of its own terminals."""
+    traces = {"time": TIMES}
+    for net in agreement._nets(devices):
+        traces[f"v({net.lower()})"] = np.full(TIMES.size, 0.9)
+    for device in devices:
+        for parameter in agreement.linear.PARAMETERS:
+            value = {"id": 1e-6, "gm": 1e-5, "gds": 1e-6, "gmbs": 1e-6}.get(parameter, 0.0)
+            if parameter in ("cdd", "cgg", "css", "cbb"):
+                value = 1e-15
+            traces[device.vector(parameter)] = np.full(TIMES.size, value)
+    if garble:
+        garble(traces)
+    write_raw(path / "nominal.raw", "Transient Analysis", traces)
+
+
+def predictions_of(tmp_path, garble=None, write=True):
+    text = cells()
+    _, fingers = agreement.instrument(text)
+    devices = agreement.linear_devices(text)
+    if write:
+        nominal_raw(tmp_path, devices, garble)
+    nominal = replace(NOMINAL, t_m=500e-12)
+    figures = {"c_load": 2e-15}
+    return agreement.predictions(tmp_path, figures, fingers, devices, nominal)
+
+
+def without(name):
+    return lambda traces: traces.pop(name)
+
+
+def with_nan(name):
+    def garble(traces):
+        traces[name] = traces[name].copy()
+        traces[name][500] = np.nan
+    return garble
+
+
+GM = "@m.xlatch_n_a_0.msky130_fd_pr__nfet_01v8[gm]"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (without(GM), f"the raw file has no vector {GM}"),
+    (without("v(qb)"), "the raw file has no vector v(qb)"),
+    (with_nan("v(s)"), "the vector v(s) is empty or not finite"),
+    (with_nan("@m.xtail_1.msky130_fd_pr__nfet_01v8[cgg]"), "is empty or not finite"),
+    # input fingers without gm or gate capacitance: the split leaves the outputs where they are
+    (lambda traces: traces.update({f"@m.xinput_{side}_{index}.msky130_fd_pr__nfet_01v8[gm]": np.zeros(TIMES.size)
+                                   for side in "ab" for index in (0, 1)}),
+     "an input split leaves no deviation on the outputs"),
+])
+def test_predictions_refuse_a_garbled_nominal_transient(garble, message, tmp_path):
+    with pytest.raises(AgreementError, match=re.escape(message)):
+        predictions_of(tmp_path, garble)
+
+
+def test_predictions_need_the_nominal_transient(tmp_path):
+    with pytest.raises(AgreementError, match=re.escape(f"ngspice wrote no {tmp_path / 'nominal.raw'}")):
+        predictions_of(tmp_path, write=False)
+
+
+def test_predictions_refuse_a_cut_raw_file(tmp_path):
+    text = cells()
+    nominal_raw(tmp_path, agreement.linear_devices(text))
+    data = (tmp_path / "nominal.raw").read_bytes()
+    (tmp_path / "nominal.raw").write_bytes(data[:len(data) // 2])
+    with pytest.raises(AgreementError, match="nominal.raw cannot be read"):
+        predictions_of(tmp_path, write=False)
+
+
+# the input common-mode window
+
+@pytest.mark.parametrize("simulated, miss", [(0.7, False), (0.7 - 0.1001, True), (0.7 + 0.1001, True),
+                                             (0.7 - 0.0999, False), (0.7 + 0.0999, False)])
+def test_window_miss_just_past_100_mv(simulated, miss):
+    window = agreement.Window("tt_1v62", 1.62, 0.7, 0.65, simulated, Path("log"))
+    assert window.equation == pytest.approx(0.7, abs=1e-12)
+    assert window.difference == pytest.approx(simulated - 0.7, abs=1e-12)
+    assert window.miss is miss
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_misses_on_the_page(order):
+    windows = (agreement.Window("tt_1v62", 1.62, 0.7, 0.65, 0.85, Path("log")),
+               agreement.Window("tt_1v98", 1.98, 0.69, 0.65, 0.65, Path("log")))
+    sizing = Sizing(Path("x.toml"), (point(-0.5, {}), point(-0.1, {})), windows[::order])
+    page = " ".join(agreement.render_doc([sizing], "a test", "plot.png").split())
+    assert "* x at tt_1v62: the latch decides from 0.850 V, equation (18) gives 0.700 V (+150 mV)" in page
+    assert "tt_1v98: the latch decides" not in page
+    lines = agreement.summary([sizing])
+    assert any(line.endswith("0.700 V (+150 mV, miss)") for line in lines)
+    assert any(line.endswith("0.690 V (-40 mV)") for line in lines)
+
+
+@pytest.mark.ngspice
+def test_window_edge_decides_above_and_not_below(tmp_path):
+    job = agreement.WindowJob(SIZING, "tt_1v62", tmp_path / "window")
+    window = agreement.run_window(job)
+    assert 0.3 < window.simulated < 1.62
+    full = 1.62 / 2
+    below = agreement.decides(SIZING, "tt_1v62", window.simulated - 0.05, tmp_path / "below")
+    above = agreement.decides(SIZING, "tt_1v62", window.simulated + 0.05, tmp_path / "above")
+    assert below < full < above

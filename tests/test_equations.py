@@ -3,7 +3,7 @@ import math
 import pytest
 
 from parma import equations
-from parma.equations import EquationError, Latch, Mismatch
+from parma.equations import EquationError, Latch, Mismatch, Stack
 
 # figures of tests/cases/reference_latch.toml at tt_1v98, V_I = VDD - 0.2 V, from its nominal
 # transient in `make agreement`
@@ -116,3 +116,49 @@ def test_energy_by_hand():
 def test_energy_refuses_negative_capacitance():
     with pytest.raises(EquationError, match="c_x"):
         equations.energy(10e-15, -1e-15, 5e-15, 1.8, 1e8)
+
+
+# one input finger and the latch NMOS finger above it, currents unequal so that the terms tell them apart
+STACK = Stack(current_input=60e-6, current_latch=40e-6, gm_input=1e-3, gds_input=2e-4, gm_latch=5e-4,
+              g_latch=6.4e-4)
+
+
+def test_stack_offset_by_hand():
+    # input current factor: 0.1 * 60 uA / 1 mS = 6 mV
+    assert equations.stack_offset(STACK, Mismatch(input_beta=0.1)) * 1e3 == pytest.approx(6.0, rel=1e-9)
+    # gds_I / (gm_I g_N) = 0.2 mS / (1 mS * 0.64 mS) = 312.5 ohm
+    # latch current factor: 0.1 * 40 uA * 312.5 ohm = 1.25 mV
+    assert equations.stack_offset(STACK, Mismatch(latch_beta=0.1)) * 1e3 == pytest.approx(1.25, rel=1e-9)
+    # load: 0.1 * 40 uA * (0.64 + 0.2) mS / (1 mS * 0.64 mS) = 0.1 * 40 uA * 1312.5 ohm = 5.25 mV
+    assert equations.stack_offset(STACK, Mismatch(load=0.1)) * 1e3 == pytest.approx(5.25, rel=1e-9)
+    # input threshold passes with a weight of 1
+    assert equations.stack_offset(STACK, Mismatch(input_vt=0.01)) * 1e3 == pytest.approx(10.0, rel=1e-9)
+    # latch threshold: 10 mV * 0.5 mS * 312.5 ohm = 1.5625 mV
+    assert equations.stack_offset(STACK, Mismatch(latch_vt=0.01)) * 1e3 == pytest.approx(1.5625, rel=1e-9)
+    # all five: 6 + 1.25 + 5.25 + 10 + 1.5625 = 24.0625 mV
+    everything = Mismatch(input_beta=0.1, latch_beta=0.1, load=0.1, input_vt=0.01, latch_vt=0.01)
+    assert equations.stack_offset(STACK, everything) * 1e3 == pytest.approx(24.0625, rel=1e-9)
+
+
+def test_stack_offset_signs():
+    assert equations.stack_offset(STACK, Mismatch(input_beta=-0.1)) * 1e3 == pytest.approx(-6.0, rel=1e-9)
+    assert equations.stack_offset(STACK, Mismatch(latch_vt=-0.01)) * 1e3 == pytest.approx(-1.5625, rel=1e-9)
+
+
+def test_stack_without_gds_input_leaves_latch_terms_out():
+    stack = Stack(current_input=60e-6, current_latch=40e-6, gm_input=1e-3, gds_input=0.0, gm_latch=5e-4,
+                  g_latch=6.4e-4)
+    assert equations.stack_offset(stack, Mismatch(latch_beta=0.1, latch_vt=0.01)) == 0
+    # the load term keeps I_N / gm_I: 0.1 * 40 uA / 1 mS = 4 mV
+    assert equations.stack_offset(stack, Mismatch(load=0.1)) * 1e3 == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("field, value", [("current_input", 0.0), ("current_latch", -40e-6), ("gm_input", 0.0),
+                                          ("gm_latch", -5e-4), ("g_latch", 0.0), ("gds_input", -1e-9),
+                                          ("gds_input", math.nan), ("current_input", math.inf)])
+def test_stack_figures_must_be_numbers(field, value):
+    figures = dict(current_input=60e-6, current_latch=40e-6, gm_input=1e-3, gds_input=2e-4, gm_latch=5e-4,
+                   g_latch=6.4e-4)
+    figures[field] = value
+    with pytest.raises(EquationError, match=field):
+        Stack(**figures)
