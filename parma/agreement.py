@@ -101,8 +101,8 @@ ATTEMPTS = (
     Attempt("linear_drain", 3, "as 2, with the current factor as the bench applies it: a share of "
             "the current into the drain terminal, which holds the charging current of the drain's "
             "capacitances as well as the channel current",
-            "2 put the current-factor terms at about twice their simulation, and the bench's source "
-            "senses the drain terminal, not the channel"),
+            "2 put the input and latch current-factor terms at 1.2 to 3.4 times their simulation, and "
+            "the bench's source senses the current into the drain terminal, not the channel current"),
 )
 ATTEMPT = {attempt.name: attempt for attempt in ATTEMPTS}
 TERM = {term.name: term for term in TERMS}
@@ -481,10 +481,6 @@ def read_nominal(folder, figures, fingers, design, vdd, common_mode):
     return Nominal(t_start, t_m, ka_tm, kb, c, betas["input"], betas["latch_n"], vt)
 
 
-def _sum(injections):
-    return tuple(sum(parts) for parts in zip(*injections))
-
-
 def predictions(folder, figures, fingers, devices, nominal):
     """The offset of every term in mV by the attempts that read the nominal transient: the series
     stack at t_m and the node equations along the whole transient, with either form of the current
@@ -699,8 +695,9 @@ def _window_decision(common_mode):
 
 def window_bench(design, vdd):
     """Bisects the lowest common mode at which the cell decides a split of 50 mV (OUT high, OUTB
-    low by more than VDD / 2) within 2 ns of EN's rising edge, each step one transient from the
-    operating point; prints window_edge_v, the lowest that decided, and the probe thresholds."""
+    low by more than VDD / 2) within 2 ns from the start of EN's rising edge, each step one
+    transient from the operating point; prints window_edge_v, the lowest that decided, and the
+    probe thresholds."""
     model = design[DEVICE["input"].format("a")].model
     lines = ["* lowest common mode that decides", *_window_stimulus(design, vdd), ".control", "op"]
     for pair in NMOS_PAIRS:

@@ -149,7 +149,7 @@ Input common-mode window
 Equation (18) puts the input common mode between V_SS + V_TI and VDD − V_TN + V_TI, the range
 in which the input pair starts in saturation. Its lower edge is held against the lowest
 bitline common mode at which the latch still decides a split of {{ window_split_mv }} mV (OUT high
-and OUTB low by more than VDD / 2) within {{ window_ns }} ns of EN's rising edge. That common mode
+and OUTB low by more than VDD / 2) within {{ window_ns }} ns from the start of EN's rising edge. That common mode
 is bisected in {{ window_steps }} halvings between 0 V and VDD, each step one transient from the
 operating point with EN low, in one ngspice process for each sizing and corner. V_TI is the
 input finger's threshold with source and body on VSS, as above. A difference of more than

@@ -162,3 +162,25 @@ def test_stack_figures_must_be_numbers(field, value):
     figures[field] = value
     with pytest.raises(EquationError, match=field):
         Stack(**figures)
+
+
+# attempt 1 of the equation study at t_m = 78.5 ps on the hand sizing at tt_1v98 and a common mode
+# of VDD (make agreement on 3173133): one input finger carries 218.34 uA with gm 775.29 uS and gds
+# 179.52 uS, and the latch NMOS finger above it 3.363 uA with gm 68.595 uS, gmbs 7.983 uS and gds
+# 2.273 uS, so g_latch = 78.851 uS. The latch finger has only just turned on while the input
+# finger discharges the series node.
+HAND_TM = Stack(218.34e-6, 3.363e-6, 775.29e-6, 179.52e-6, 68.595e-6, 78.851e-6)
+
+
+def test_stack_offset_at_the_hand_sizing_t_m():
+    # input current factor: 0.08 * 218.34 / 775.29 = 0.08 * 0.28162 V = 22.53 mV
+    assert equations.stack_offset(HAND_TM, Mismatch(input_beta=0.08)) * 1e3 == pytest.approx(22.53, abs=0.01)
+    # latch threshold: 8% of 690.76 mV = 55.26 mV, weighed by 68.595 * 179.52 / (775.29 * 78.851)
+    # = 12314 / 61132 = 0.20144, gives 11.13 mV
+    assert equations.stack_offset(HAND_TM, Mismatch(latch_vt=0.05526)) * 1e3 == pytest.approx(11.13, abs=0.01)
+    # latch current factor: 179.52 uS / (775.29 uS * 78.851 uS) = 2936.6 Ohm, so
+    # 0.08 * 3.363 uA * 2936.6 Ohm = 0.08 * 9.876 mV = 0.790 mV
+    assert equations.stack_offset(HAND_TM, Mismatch(latch_beta=0.08)) * 1e3 == pytest.approx(0.790, abs=0.002)
+    # load: (78.851 + 179.52) uS / (775.29 uS * 78.851 uS) = 4226.5 Ohm, so
+    # 0.08 * 3.363 uA * 4226.5 Ohm = 0.08 * 14.214 mV = 1.137 mV
+    assert equations.stack_offset(HAND_TM, Mismatch(load=0.08)) * 1e3 == pytest.approx(1.137, abs=0.002)
