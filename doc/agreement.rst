@@ -88,7 +88,7 @@ equations.
 Results
 -------
 
-The figures of this page come from ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit 3173133, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``.
+The figures of this page come from ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit f0f98b2, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``.
 
 .. list-table:: Points within 30%, attempt 3
    :header-rows: 1
@@ -141,19 +141,19 @@ The figures of this page come from ``make agreement`` (``parma agreement --desig
      - sense_amp: input pair current factor, latch NMOS pair current factor; reference_latch: input pair current factor, latch NMOS pair current factor
    * - 3
      - as 2, with the current factor as the bench applies it: a share of the current into the drain terminal, which holds the charging current of the drain's capacitances as well as the channel current
-     - 2 put the current-factor terms at about twice their simulation, and the bench's source senses the drain terminal, not the channel
+     - 2 put the input and latch current-factor terms at 1.2 to 3.4 times their simulation, and the bench's source senses the current into the drain terminal, not the channel current
      - 100% / 100%
      - 100% / 100%
      - sense_amp: none; reference_latch: none
 
-Every row of the table above comes from the same run, ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit 3173133, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``. The
+Every row of the table above comes from the same run, ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit f0f98b2, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``. The
 input-pair threshold term agrees by construction in every form, because a source in series with
 an input gate is an input offset.
 
 .. figure:: agreement.png
 
    Predicted (attempt 3) against simulated offset of every point, with the lines of
-   equality and of ±30%. Made by ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit 3173133, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``.
+   equality and of ±30%. Made by ``make agreement`` (``parma agreement --design designs/sense_amp.toml --design tests/cases/reference_latch.toml --corners tt_1v62,tt_1v98``), git commit f0f98b2, sizings ``designs/sense_amp.toml``, ``tests/cases/reference_latch.toml``.
 
 .. list-table:: Predicted over simulated offset, by term
    :header-rows: 1
@@ -1143,7 +1143,7 @@ Input common-mode window
 Equation (18) puts the input common mode between V_SS + V_TI and VDD − V_TN + V_TI, the range
 in which the input pair starts in saturation. Its lower edge is held against the lowest
 bitline common mode at which the latch still decides a split of 50 mV (OUT high
-and OUTB low by more than VDD / 2) within 2 ns of EN's rising edge. That common mode
+and OUTB low by more than VDD / 2) within 2 ns from the start of EN's rising edge. That common mode
 is bisected in 12 halvings between 0 V and VDD, each step one transient from the
 operating point with EN low, in one ngspice process for each sizing and corner. V_TI is the
 input finger's threshold with source and body on VSS, as above. A difference of more than

@@ -577,7 +577,7 @@ bring.
        alone and stays on the page beside it. The kit's mismatch varies only the threshold, so no
        sign-off row depends on the current-factor terms. A reference that changes the channel
        current alone is not built; it is left for a later issue.
-     - ``doc/agreement.rst`` (attempts 2 and 3, ``make agreement`` on commit 3173133).
+     - ``doc/agreement.rst`` (attempts 2 and 3, ``make agreement`` on commit f0f98b2).
        ``tests/test_linear.py`` checks both forms of the share against hand figures on a ramp.
    * - E2
      - ngspice gives no intrinsic capacitances at the operating point, the first time point of a
@@ -605,5 +605,5 @@ bring.
        the current factor as a share of the channel current (70% and 60%), and the same with the
        share of the drain terminal current (100% and 100%). The study and the optimiser use
        attempt 3, and the paper's equation (17) stays on the page beside it.
-     - ``make agreement`` on commit 3173133 (``doc/agreement.rst``) and the equation study of
+     - ``make agreement`` on commit f0f98b2 (``doc/agreement.rst``) and the equation study of
        every CI run; ``tests/test_agreement.py`` and ``tests/test_linear.py``.

@@ -165,10 +165,10 @@ def test_stack_figures_must_be_numbers(field, value):
 
 
 # attempt 1 of the equation study at t_m = 78.5 ps on the hand sizing at tt_1v98 and a common mode
-# of VDD (make agreement on 3173133): one input finger carries 218.34 uA with gm 775.29 uS and gds
-# 179.52 uS, and the latch NMOS finger above it 3.363 uA with gm 68.595 uS, gmbs 7.983 uS and gds
-# 2.273 uS, so g_latch = 78.851 uS. The latch finger has only just turned on while the input
-# finger discharges the series node.
+# of VDD (the nominal transient of make agreement on f0f98b2): one input finger carries 218.34 uA
+# with gm 775.29 uS and gds 179.52 uS, and the latch NMOS finger above it 3.363 uA with gm
+# 68.595 uS, gmbs 7.983 uS and gds 2.273 uS, so g_latch = 78.851 uS. The latch finger has only
+# just turned on while the input finger discharges the series node.
 HAND_TM = Stack(218.34e-6, 3.363e-6, 775.29e-6, 179.52e-6, 68.595e-6, 78.851e-6)
 
 
