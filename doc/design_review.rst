@@ -99,8 +99,10 @@ bring.
        ``beta_swap`` of ``signoff/sense_amp.toml`` runs ``make agreement`` on a copy with
        ``tests/faults/beta_swap.patch``, which exchanges the two pairs' current-factor terms of
        attempt 3. On that copy the reference sizing falls to 39 of 60 points (65%) and the
-       study exits 1, while the hand sizing keeps 50 of 60; run by hand on the working tree
-       before the commit of issue 17.
+       study exits 1, while the hand sizing keeps 50 of 60 (``parma agreement`` run by hand on
+       a copy of the tree with the patch applied, before commit 3173133 and again after the
+       predictions were reordered to share one integration). The sign-off of ``.ci/run`` on
+       396d371 reports the fault caught.
    * - R7
      - An ideal source on EN takes back on the falling edge the charge it gave on the rising edge,
        so the energy bench lost the EN load. A 2 µm tail and the precharge gates put about 5 fF on
@@ -592,7 +594,7 @@ bring.
        (tt_1v98, common mode 1.48 V) was compared with two ngspice transients, with and without
        the step: after the fix it followed ngspice within 0.12 mV up to 200 ps and within 8% at
        250 ps, where before it was 0.5 mV off at 50 ps, before EN rose. This comparison was run
-       by hand and is not kept as a test. After the fix the term lies at 0.77 to 1.19 of its
+       by hand on the working tree before commit 3173133 and is not kept as a test. After the fix the term lies at 0.77 to 1.19 of its
        simulation on the reference sizing.
    * - E3
      - Equation (17) gives the latch NMOS threshold a weight of 1 at every common mode and

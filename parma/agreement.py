@@ -503,27 +503,28 @@ def predictions(folder, figures, fingers, devices, nominal):
 
     split = circuit.gate_shift([(device, 0.5) for device in side("input", "a")]
                                + [(device, -0.5) for device in side("input", "b")])
-    found = {}
-    for attempt, terminal in LINEAR.items():
-        injections = []
-        for term in TERMS:
-            if term.kind == "load":
-                injections.append(circuit.load([("qa", MISMATCH / 2 * figures["c_load"]),
-                                                ("qb", -MISMATCH / 2 * figures["c_load"])]))
-            elif term.kind == "vt":
-                # side a's threshold rises by 8% of the nominal one, as in the bench
-                direction = -1 if side(term.pair, "a")[0].nmos else 1
-                injections.append(circuit.gate_shift([(device, direction * MISMATCH * nominal.vt[term.pair])
-                                                       for device in side(term.pair, "a")]))
-            else:
-                injections.append(circuit.current_share(
+    # the thresholds and the load are the same in both forms; only the current factors differ
+    injections = {}
+    for term in TERMS:
+        if term.kind == "load":
+            injections[term.name] = circuit.load([("qa", MISMATCH / 2 * figures["c_load"]),
+                                                  ("qb", -MISMATCH / 2 * figures["c_load"])])
+        elif term.kind == "vt":
+            # side a's threshold rises by 8% of the nominal one, as in the bench
+            direction = -1 if side(term.pair, "a")[0].nmos else 1
+            injections[term.name] = circuit.gate_shift([(device, direction * MISMATCH * nominal.vt[term.pair])
+                                                        for device in side(term.pair, "a")])
+        else:
+            for attempt, terminal in LINEAR.items():
+                injections[(attempt, term.name)] = circuit.current_share(
                     [(device, -MISMATCH / 2) for device in side(term.pair, "a")]
-                    + [(device, MISMATCH / 2) for device in side(term.pair, "b")], terminal))
-        try:
-            trips = circuit.trips(split, injections)
-        except linear.LinearError as error:
-            raise AgreementError(f"{where}: {error}") from None
-        found[attempt] = {term.name: trip * 1e3 for term, trip in zip(TERMS, trips)}
+                    + [(device, MISMATCH / 2) for device in side(term.pair, "b")], terminal)
+    try:
+        trips = dict(zip(injections, circuit.trips(split, list(injections.values()))))
+    except linear.LinearError as error:
+        raise AgreementError(f"{where}: {error}") from None
+    found = {attempt: {term.name: trips.get(term.name, trips.get((attempt, term.name))) * 1e3 for term in TERMS}
+             for attempt in LINEAR}
 
     # the stack of finger 0 on side a; the fingers of a side are alike
     input_finger, latch_finger = side("input", "a")[0], side("latch_n", "a")[0]
@@ -661,9 +662,10 @@ WINDOW = "window"
 
 
 def _window_stimulus(design, vdd):
-    """The cell with a split of 50 mV about the common mode of Vcm, and the probes of the input and
-    latch NMOS thresholds (source and body on VSS, drain on VDD)."""
-    lines = [
+    """The cell with a split of 50 mV about the common mode of Vcm, and the threshold probes of the
+    study's points."""
+    _, fingers = instrument(netlist.render(design))
+    return [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         f"Ven en 0 pulse(0 {{vdd}} {EN_START_S:g} {EN_EDGE_S:g} {EN_EDGE_S:g} 5n 10n)",
@@ -673,13 +675,8 @@ def _window_stimulus(design, vdd):
         f"Cout out 0 {OUTPUT_LOAD_F:g}",
         f"Coutb outb 0 {OUTPUT_LOAD_F:g}",
         f"Xdut bl blb en out outb vdd vss {design.cell}",
-        "Vpg pg 0 0",
+        *_probes(design, fingers),
     ]
-    for pair in NMOS_PAIRS:
-        device = design[DEVICE[pair].format("a")]
-        lines += [f"Vprobe_{pair} {_probe_name(pair)}_d 0 {{vdd}}",
-                  f"X{_probe_name(pair)} {_probe_name(pair)}_d pg 0 0 {device.model} w={device.w:g} l={device.l:g}"]
-    return lines
 
 
 def _window_decision(common_mode):

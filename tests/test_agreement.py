@@ -699,3 +699,20 @@ def test_window_edge_decides_above_and_not_below(tmp_path):
     below = agreement.decides(SIZING, "tt_1v62", window.simulated - 0.05, tmp_path / "below")
     above = agreement.decides(SIZING, "tt_1v62", window.simulated + 0.05, tmp_path / "above")
     assert below < full < above
+
+
+@pytest.mark.parametrize("log, figures, message", [
+    ("window: no decision of a 50 mV split within 2 ns at a common mode of VDD\n", {"vt_input": 0.7, "vt_latch_n": 0.65},
+     "no decision of a 50 mV split within 2 ns at a common mode of VDD"),
+    ("", {"vt_input": 0.7, "vt_latch_n": 0.65}, "window_edge_v"),
+    ("", {"vt_input": 1.7, "vt_latch_n": 0.65, "window_edge_v": 0.6}, "the probe's threshold vt_input of 1.7 V"),
+])
+def test_window_run_that_cannot_decide_fails(log, figures, message, tmp_path, monkeypatch):
+    def run(bench, cells, corner, *, name, folder):
+        path = Path(folder) / "deck.log"
+        path.write_text(log)
+        return sim.Result({figure: [value] for figure, value in figures.items()}, Path(folder), path)
+
+    monkeypatch.setattr(agreement.sim, "run", run)
+    with pytest.raises(AgreementError, match=re.escape(message)):
+        agreement.run_window(agreement.WindowJob(SIZING, "tt_1v62", tmp_path / "window"))
