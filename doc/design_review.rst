@@ -12,10 +12,10 @@ and checks that the same review found. The findings U1 to U6 come from a review 
 revision of the plan (the third layout, the hand-over views and the datasheet), and U7 is a fault
 of the project's own tests found by a mutant draw at the same time. The findings M1 to M5 come
 from a review of the read-margin study and the energy bench. The findings E1 to E3 come from
-the three attempts of the equation study at its agreement target. The table gives, for each finding,
-the failing case, its severity, the fix and the test or run that covers it. Where the part that
-a finding concerns is not built yet, the last column names that part and the test that it must
-bring.
+the three attempts of the equation study at its agreement target, and P1 from the cell page. The
+table gives, for each finding, the failing case, its severity, the fix and the test or run that
+covers it. Where the part that a finding concerns is not built yet, the last column names that
+part and the test that it must bring.
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +203,11 @@ bring.
        errors.
    * - S4
      - The port table promised a held, complementary output, but the latch nodes are precharged to
-       VDD and the buffers invert them, so both OUT and OUTB are low while EN is low.
+       VDD and the buffers invert them, so both OUT and OUTB fall to low during the precharge.
      - medium
      - The port table of the sense amplifier page states that the outputs are valid from the
-       specified delay after EN rises until EN falls, and that both are low while EN is low. The
-       Verilog view must model the same.
+       specified delay after EN rises until EN falls, and that each falls to low during the
+       precharge, after its latch node has been recharged. The Verilog view must model the same.
      - ``tests/test_outputs_precharged.py``.
    * - L1
      - A single shared-diffusion row of one pair, such as dummy, A, B, B, A, dummy, cannot be both
@@ -609,3 +609,9 @@ bring.
        attempt 3, and the paper's equation (17) stays on the page beside it.
      - ``make agreement`` on commit f0f98b2 (``doc/agreement.rst``) and the equation study of
        every CI run; ``tests/test_agreement.py`` and ``tests/test_linear.py``.
+   * - P1
+     - The port table omitted the EN edge and precharge time that reads need, and said outputs fall
+       with EN; the kickback row hid a miss.
+     - medium
+     - Stated on the port table and pending row.
+     - No test; the kickback bench brings the figure.

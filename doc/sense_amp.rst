@@ -117,15 +117,22 @@ Ports
      - Bitline pair of one port.
    * - ``EN``
      - input
-     - Sense enable. High evaluates and low precharges.
+     - Sense enable. High evaluates and low precharges. The delay rows hold for an EN edge at the
+       pin no slower than the benches' driver gives (59.7 ps from 10% to 90% at ss_1v62). A slower
+       edge adds to the delay: one ``sky130_fd_sc_hd__inv_4`` driving the EN pins of eight
+       amplifiers fails the 400 ps rows at ss_1v62. EN must stay low for 5 ns before each read, as
+       in every bench. With 2.5 ns at 100 MHz, a read that follows a decision of the other sign
+       comes out wrong at ss_1v62.
    * - ``OUT``
      - output
      - High when BL is above BLB at the rising edge of EN. Valid from the specified delay after EN
-       rises until EN falls. Low while EN is low.
+       rises until EN falls. Falls to low during the precharge, after its latch node has been
+       recharged, not at the falling edge of EN.
    * - ``OUTB``
      - output
-     - High when BLB is above BL at the rising edge of EN. Valid in the same window as OUT. Low
-       while EN is low.
+     - High when BLB is above BL at the rising edge of EN. Valid in the same window as OUT. Falls
+       to low during the precharge, after its latch node has been recharged, not at the falling
+       edge of EN.
    * - ``VDD``
      - supply
      - 1.62 V to 1.98 V.
@@ -134,7 +141,8 @@ Ports
      - Ground.
 
 Note that OUT and OUTB are not held. While EN is low, the latch nodes are precharged to VDD and
-the inverters drive both outputs low, so the outputs must be sampled before EN falls.
+the inverters drive both outputs low, so the outputs must be sampled before EN falls. The output
+that was high stays high for part of the precharge.
 
 Layout
 ------
@@ -534,7 +542,8 @@ The ``balance`` figure shows a systematic offset, such as one from unequal loads
 nodes, which the sigma rows cannot see. The row ``balance`` of the project's own configuration
 holds it within ±6.6 mV, which is what the 36 mV of ``offset_3sigma`` leaves after three times the
 optimiser's sigma target of 9.8 mV. A trip point outside ±40 mV prints no figure, and the run
-fails. The kickback and pattern benches come with later parts of the project.
+fails. The kickback and pattern benches come with later parts of the project. The amplifier as
+built misses the kickback row on a floating 16-row bitline model.
 
 Every decision of the offset and balance benches starts from the operating point, so none
 remembers another, and the trip point can be bisected. The offset bench runs every transient with

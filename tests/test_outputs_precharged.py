@@ -22,7 +22,7 @@ def figures(tmp_path_factory):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cycle", [1, 2])
-def test_outputs_low_while_en_low(figures, cycle):
+def test_outputs_low_in_precharge(figures, cycle):
     assert figures[f"out_precharge{cycle}"] < LOW
     assert figures[f"outb_precharge{cycle}"] < LOW
 

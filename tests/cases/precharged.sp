@@ -1,4 +1,5 @@
-* precharged outputs: OUT and OUTB stay low while EN is low, and the decision shows while EN is high
+* precharged outputs: OUT and OUTB are low once the precharge has recharged the latch nodes, and the
+* decision shows while EN is high
 * EN comes from an ideal source, because no charge is counted here
 * BL is above BLB in the first cycle and below it in the second; the split changes while EN is low
 
