@@ -118,11 +118,11 @@ Ports
    * - ``EN``
      - input
      - Sense enable. High evaluates and low precharges. The delay rows hold for an EN edge at the
-       pin no slower than the benches' driver gives (59.7 ps from 10% to 90% at ss_1v62). A slower
-       edge adds to the delay: one ``sky130_fd_sc_hd__inv_4`` driving the EN pins of eight
-       amplifiers fails the 400 ps rows at ss_1v62. EN must stay low for 5 ns before each read, as
-       in every bench. With 2.5 ns at 100 MHz, a read that follows a decision of the other sign
-       comes out wrong at ss_1v62.
+       pin no slower than the benches' driver gives (59.7 ps from 10% to 90% at ss_1v62, in the
+       results below). A slower edge adds to the delay: one ``sky130_fd_sc_hd__inv_4`` driving the
+       EN pins of eight amplifiers fails the 400 ps rows at ss_1v62. EN must stay low for 5 ns
+       before each read, as in every bench. With 2.5 ns at 100 MHz, a read that follows a decision
+       of the other sign comes out wrong at ss_1v62.
    * - ``OUT``
      - output
      - High when BL is above BLB at the rising edge of EN. Valid from the specified delay after EN
