@@ -142,7 +142,10 @@ Ports
 
 Note that OUT and OUTB are not held. While EN is low, the latch nodes are precharged to VDD and
 the inverters drive both outputs low, so the outputs must be sampled before EN falls. The output
-that was high stays high for part of the precharge.
+that was high stays high for part of the precharge. The cases of the EN row that use another
+driver or a shorter precharge, and the kickback miss stated under the testbenches, come from
+ngspice decks that the project does not keep, run on the R and C netlist of ``make pex`` on
+commit 120a04b. The message of commit 4e9eb2f gives their figures.
 
 Layout
 ------
